@@ -1,0 +1,22 @@
+terdiv whole divider at 2.7 GHz
+.param select=0
+.include lib/top_bench.inc
+.include lib/select_drive.inc
+
+.control
+.include lib/top_control.ctl
+.include lib/calibrate.ctl
+
+* counter in control of mc at the calibrated code
+alterparam code = $code_cal
+alterparam freq = 2.7e9
+alterparam amp = 0.2
+alterparam held = 0
+reset
+set skip = 1
+set frames = 3
+set figure = periods
+set less = 0
+.include lib/frames.ctl
+.endc
+.end

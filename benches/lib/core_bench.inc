@@ -1,0 +1,11 @@
+* core, converter and tail DAC; held = 1 holds mc low
+.include sources.inc
+vmc mc_drive 0 {vdd*(1 - held)}
+rmc mc_drive mc 1k
+
+xdac vdd 0 iref code0 code1 code2 code3 i_tail i_fixed i_conv terdiv_dac
+xcore vdd 0 fin i_tail i_fixed mc q_p q_n terdiv_core
+xconv vdd 0 q_p q_n i_conv pclk terdiv_cml2cmos
+
+* clock input of the counter, estimated from its gate area
+cpclk pclk 0 25f

@@ -1,0 +1,28 @@
+terdiv supply power at 2.45 GHz
+.param select=0
+.include lib/top_bench.inc
+.include lib/select_drive.inc
+
+.control
+.include lib/top_control.ctl
+save v(vdd) v(xdut.pclk) v(fout) v(sel0) v(sel1) v(sel2) v(sel3) vdd#branch
+.include lib/calibrate.ctl
+
+* mean supply current over one whole output period
+alterparam code = $code_cal
+alterparam freq = 2.45e9
+alterparam amp = 0.2
+alterparam held = 0
+reset
+let t_in_v = 1/2.45e9
+let t_stop_v = 2.1*256*t_in_v
+let t_max_v = t_in_v/20
+tran $&t_max_v $&t_stop_v 0 $&t_max_v
+let threshold = 0.5*v(vdd)[0]
+meas tran frame_start when v(fout)=$&threshold rise=1
+meas tran frame_end when v(fout)=$&threshold rise=2
+meas tran supply_current avg vdd#branch from=$&frame_start to=$&frame_end
+let power_mw = -1000*supply_current*v(vdd)[0]
+print power_mw
+.endc
+.end

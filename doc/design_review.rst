@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases through it by hand. The table keeps each finding with the test or run that covers it. A second reading of the plan and the specification gave two more cases, S1 and S2, each checked by a short simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A 200 mV differential clock at an input-stage gain of 2 needs 113 mV at the source once coupling loss is counted, over the 110 mV limit.
+     - Loaded gain of 2.8 or more at 2.45 GHz at every corner and coupling of 0.9 or more, each a budget of its own.
+     - Rows sensitivity_by4 and sensitivity_by5 at four corners. The sensitivity deck prints the loaded gain (clock_gain) and the coupling (coupling) at each corner.
+   * - R2
+     - high
+     - A clock common-mode window fixed in volts cannot hold, since the drop follows the res_high_po corner. At ss_hot the latch tails would be left under 0.1 V.
+     - The clock common mode is set as a drop below vdd of 0.5 to 0.6 V at nominal resistance, 300 mV or more below the data common mode. Tail VDS is budgeted at 150 mV at both slow corners.
+     - The sensitivity deck prints clock_cm_drop, data_cm_margin and tail_vds at every corner.
+   * - R3
+     - high
+     - A ripple chain counting down enters 63 through all six stages, past one pclk period at ss_cold, so S is never loaded.
+     - The chain counts up and enters 63 from 62 through stage 1 alone.
+     - Row divide_271 at ss_cold, and channels_typical.
+   * - R4
+     - medium
+     - Synchroniser and settling cycles made each failing code cost 36 cycles, over 600 in the worst case.
+     - i_tail settles within 50 ns. The next window starts one cycle after the step, so a failing code costs 35 cycles and the worst case is 596.
+     - The logic check (make logic-check) sweeps the first passing code over 0, 7 and 15, with a no-pass case and a pass-then-fail case, each against 600 cycles. Row calibration_cycles.
+   * - R5
+     - medium
+     - A pair with one PMOS mirror cannot pull pclk below its tail node, so at ff_cold pclk need not cross the inverter threshold.
+     - Three-mirror comparator with a rail-to-rail output.
+     - Rows divide_256 and divide_271 at ff_cold.
+   * - R6
+     - medium
+     - One code of margin is 3.6 to 7 % of tail current, while the need moves by several codes from -40 to 125 C.
+     - The crossed run below (S1) is a binding row of the project's own configuration.
+     - Rows calibration_drift_cold_to_hot and calibration_drift_hot_to_cold (bench drift), see S1.
+   * - R7
+     - medium
+     - A linear code search in every deck makes CI take about 37 minutes.
+     - Bench calibration by bisection over four transients.
+     - The wall time of .ci/run, given in the README.
+   * - R8
+     - low
+     - The hand-over stepped the code, dropped hold4 and raised done on one edge, so divide-by-5 cycles ran at an unsettled current.
+     - hold4 falls and done rises two cycles after the final step. fail is also raised for a first pass at code 15, and hold4 is low after fail.
+     - The logic check cases for success at codes 0, 7 and 15 and for no pass.
+   * - R9
+     - low
+     - MC timing and swallow order were stated one edge off.
+     - Only the FF3 sample at the edge where Q2 falls sets the modulus, and the MC set at one pclk edge acts at the next.
+     - channels_typical, and divide_271 at ss_cold.
+   * - S1
+     - high
+     - A slow die calibrated at -40 C and 1.98 V can stop dividing once it reaches 125 C at 1.62 V, because the code stays frozen. Every row recalibrates at its own corner, so none of them shows it.
+     - The crossed run calibrates at one end of the range and divides at the other, in both directions, for each process.
+     - Rows calibration_drift_cold_to_hot and calibration_drift_hot_to_cold of the project configuration (bench drift) at tt, ss_hot and ff_cold.
+   * - S2
+     - high
+     - If a reset between bisection transients drew the mismatch again, each transient of one sample would simulate another die, and the code would belong to none of them.
+     - The mismatch deck reads the threshold shift of one prescaler device in every transient and prints no figure where it moves.
+     - Rows mismatch_by4 and mismatch_by5. The sample's draw was seen to stay fixed across reset under the sign-off tool, which sets the seed in the deck's options.

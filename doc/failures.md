@@ -1,0 +1,51 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and fix.
+
+## Core
+
+**Latches too narrow to regenerate.** Data pairs of w=4 and cross-coupled pairs of w=3 (lvt, l=0.15) at 0.55 mA ran at about 0.35 V overdrive, so track gain and hold loop gain were both near 1. The four latches then behaved as an injection-locked ring and the output toggled once per input period at 2.7 GHz. Widening the pairs restored division by 4 and by 5.
+
+**Race-through at low input amplitude.** With w=10/8 pairs the latches self-oscillated near 10 GHz input equivalent. At 2.45 GHz a weak clock left the track pair partly on during hold, and the loop divided by 3 (80 mV) or by 2 (60 mV). Pairs of w=40/32 (nf=16) moved the self-oscillation close to fin/4.
+
+**Input stage gain below 2.8 at ss_hot.** A pair of w=20 with 600 ohm loads gave a loaded gain of 2.25 to 2.8 by corner, limited by the pair's output resistance and the six clock pairs. A pair of w=40 reached 3.06 but put 66 fF on the gate, so coupling fell to 0.87 and the input capacitance rose to 54 fF. The final stage uses a pair of w=32, an 800 fF coupling capacitor and clock devices of w=6.
+
+**Input tail current 9 % low.** The 1:10 input tail mirror at l=0.5 ran with its drain at 0.28 V against a diode at 0.86 V and gave 1.09 mA. Lengthening it to l=1 and raising the tail VDS to 0.33 V with the bias replica resistor brought it to 1.13 mA. The rest is channel-length modulation.
+
+**Clock common mode too close to the data common mode at ff_cold.** With a 110 ohm common-mode resistor the clock common mode sat 0.294 V below the swing reference at ff_cold. A 130 ohm resistor gives 0.31 V, at the cost of about 25 mV of tail VDS at the slow corners.
+
+**Division by 5 with mc low.** Below about 25 uA of i_tail at tt (at the first 1:10 tail mirror) the merged NOR latch of FF1 loses its half-swing margin, and at the top of the code range a weak input lets the loop run free and lock at fin/5. A by-5 count alone therefore does not prove the mc path, so every bench checks by 4 with mc low and by 5 with mc high at one code.
+
+**Code range above the need.** With i_tail mirrored 1:10 into each latch tail, code 0 (37.5 uA) already divided 2.7 GHz at every corner, so calibration chose code 1 everywhere and the DAC range was wasted. The i_tail diode was doubled, so each tail is 1:5 of i_tail and the lowest passing code moved into the range.
+
+## DAC
+
+**No headroom with pfet_01v8 mirrors.** Its threshold is near 1 V in these models, so the source-gate voltage was 1.15 to 1.3 V at 6 to 12.5 uA. The summing node fell to 0.37 V at ss_cold, the NMOS cascodes went into triode and i_tail ran 3 % low. Every PMOS of the DAC is now pfet_01v8_lvt.
+
+**NMOS cascode bias too high.** A separate cascode bias diode sat at 1.25 V and drove the branch cascodes into triode, and a plain diode reference against cascoded branches left 0.45 V between the mirror drains. Every sink is now a self-cascode with the reference built the same way, and the bottom drains match within 1 mV.
+
+**PMOS self-cascode bottom device at near-zero VSD.** With an l=0.5 top device, the bottom device saw 0.01 to 0.19 V and i_tail moved 3.3 % between 0.6 and 1.0 V output. The PMOS side is now a wide-swing cascode biased from a 2.5 uA sink into an lvt diode.
+
+**Short devices drifted at ff and hot.** NMOS tops at l=1 and PMOS cascodes at l=0.5 gave +1.6 % at ff_cold, and +3.1 % at ff, 125 C, 1.98 V where the reference cascode entered triode. Lengthening them brought the worst error over seven corners to 1.2 %.
+
+**mult= does not scale a kit device's current.** In the kit's combined models the device subcircuit passes mult only to its mismatch term. An nfet_01v8 of w=2, l=4 with mult=4 carried the current of one device. Branches are written with nf, one finger a unit.
+
+## Calibration logic
+
+**ref is a SystemVerilog keyword.** The port is the escaped identifier `\ref `, so the netlist port is still named ref.
+
+**$isunknown on a concatenation.** Icarus 13 returned 1 for a concatenation of known bits, so the reset check uses a reduction XOR compared with 1'bx.
+
+## Benches
+
+**ngspice control-language redirection.** `<` and `>` inside `let` and `if` redirect output to files, so a comparison wrote a file and returned garbage. The control fragments use lt, gt, le and ge.
+
+**A later save replaces the earlier one.** A second `save` in a deck dropped v(vdd) from the saved vectors, and the threshold expression failed. Every save line now lists all the vectors that the fragments after it read.
+
+## Converter and counter
+
+**Converter pair in triode at ss_cold.** The first comparator used pfet_01v8 diodes, whose source-gate voltage is 1.26 V at ss_cold at 0.2 mA a side. The pair drains sat near 0.4 V against gates at 1.3 V, the tail node fell to 0.23 V, and at 0.25 V of input swing pclk stayed high. The mirrors are now pfet_01v8_lvt (0.87 to 1.0 V at ss_cold) and the pair and tail mirror were widened, so pclk is rail to rail at every corner with the comparator low at least 0.37 V below the inverter threshold.
+
+**TSPC ripple stages lose state at ff and 125 C.** With six TSPC toggle stages, fout divided pclk by 23 and by 16 instead of 64 at ff, 1.98 V, 125 C, while div32 still divided by 8. Stages 4 to 6 hold one clock phase for 6 to 24 ns, and their floating nodes leak away in that time. Stages 3 to 6 are now static master-slave toggle flip-flops with the same pins. Stages 1 and 2 and the swallow flip-flops stay TSPC, since none of their phases is longer than one pclk period.
+
+**Wire loads counted twice.** The top netlist added estimates on pclk and mc that the counter already carries inside its cell. The top now keeps only the DAC-to-core route.
