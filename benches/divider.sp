@@ -7,14 +7,14 @@ terdiv whole divider at 2.7 GHz
 .include lib/top_control.ctl
 .include lib/calibrate.ctl
 
-* counter in control of mc at the calibrated code
+* counter in control of mc at the calibrated code; the frame after power-up is passed over
 alterparam code = $code_cal
 alterparam freq = 2.7e9
 alterparam amp = 0.2
 alterparam held = 0
 reset
 set skip = 1
-set frames = 3
+set frames = 2
 set figure = periods
 set less = 0
 .include lib/frames.ctl

@@ -13,7 +13,7 @@ xdump vdd off steer vss sky130_fd_pr__nfet_01v8 w={units} l=0.15 nf={units} ad={
 * pmos source branch, wide-swing cascode, one finger a unit
 .subckt terdiv_dac_source vdd pgate vcasp out units=1
 .param half = {(units + 1) / 2}
-xmirror mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={6 * units} l=2 nf={units} ad={1.74 * half} as={1.74 * half} pd={12.58 * half} ps={12.58 * half} $ lvt for headroom, l=2 for output resistance at 6 to 12.5 uA a unit
+xmirror mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={6 * units} l=2 nf={units} ad={1.74 * half} as={1.74 * half} pd={12.58 * half} ps={12.58 * half} $ lvt for headroom, l=2 for output resistance at 6 to 13.5 uA a unit
 xcascode out vcasp mid vdd sky130_fd_pr__pfet_01v8_lvt w={16 * units} l=1 nf={units} ad={4.64 * half} as={4.64 * half} pd={32.58 * half} ps={32.58 * half} $ low vsg keeps the output compliant to 1 V at 1.62 V
 .ends terdiv_dac_source
 
@@ -43,15 +43,15 @@ xinv1 vdd vss code1 code1_b terdiv_dac_inverter
 xinv2 vdd vss code2 code2_b terdiv_dac_inverter
 xinv3 vdd vss code3 code3_b terdiv_dac_inverter
 
-* code-weighted sinks on a base of 15 units
-xbase vdd vss iref vdd vss sum terdiv_dac_sink units=15
+* code-weighted sinks on a base of 12 units
+xbase vdd vss iref vdd vss sum terdiv_dac_sink units=12
 xbit0 vdd vss iref code0 code0_b sum terdiv_dac_sink units=1
 xbit1 vdd vss iref code1 code1_b sum terdiv_dac_sink units=2
 xbit2 vdd vss iref code2 code2_b sum terdiv_dac_sink units=4
 xbit3 vdd vss iref code3 code3_b sum terdiv_dac_sink units=8
 
-* tail mirror, 1:1 on six source units a side
-xtail_ref vdd sum vcasp sum terdiv_dac_source units=6
+* tail mirror 5:6, so i_tail = 3 uA x (12 + code) and the slow-hot corner sits below the top code
+xtail_ref vdd sum vcasp sum terdiv_dac_source units=5
 xtail vdd sum vcasp i_tail terdiv_dac_source units=6
 
 * fixed outputs, 12 and 4 source units at 10 uA

@@ -160,6 +160,21 @@ expect "input load: swapped vectors fail" {[lindex [input_load $path] 0] != 0}
 expect "input load: garbled file fails" {[lindex [input_load [file join $root tests cases garbled_load.dat]] 0] != 0}
 expect "input load: missing file fails" {[lindex [input_load [file join $work none.dat]] 0] != 0}
 
+# calibration harness: the code after the first passing one, fail where none passes
+set program [file join $work harness.vvp]
+exec iverilog -g2012 -o $program [file join $root rtl calibration.sv] [file join $root benches calibration_harness.sv]
+foreach {name mask code fail} {first_pass_6 FFC0 7 0 first_pass_0 FFFF 1 0 first_pass_11 F800 12 0 none_passes 0000 15 1 only_15 8000 15 1} {
+    set status [catch {exec vvp -n $program +pass=$mask +target=135} report]
+    set got [list [deck::values $report code] [deck::values $report fail]]
+    expect "harness $name" {$status == 0 && $got eq [list $code $fail]} "(got '$got')"
+}
+expect "harness: a garbled mask fails" {[catch {exec vvp -n $program +pass=XYZ +target=135}]}
+
+# an ngspice error is an error of the run
+set deck [file join $work broken.sp]
+deck::write $deck [list "* broken" "r1 a 0 1k" "v1 a 0 1" ".control" "tran 1p 1n" "meas tran x find v(nowhere) at=0.5n" "let y = x + " ".endc" ".end"]
+expect "ngspice run: an error line fails" {[catch {deck::run $deck [file join $work broken.log]}]}
+
 # log values: a garbled number is an error, not a value
 expect "log values: a number is read" {[deck::values "  code = 7" code] == 7}
 expect "log values: garbled number fails" {[catch {deck::values "code = 7x" code}]}

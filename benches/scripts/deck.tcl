@@ -48,7 +48,7 @@ proc deck::run {deck_path log_path} {
         error "ngspice failed on $deck_path: $message"
     }
     foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|Timestep too small|simulation\(s\) aborted} $line]} {
             error "ngspice: $line (see $log_path)"
         }
     }
