@@ -38,8 +38,9 @@ proc deck::write {path lines} {
 }
 
 # runs ngspice in batch mode and returns its log; any error line or a
-# non-zero exit is an error, since a partial run has no meaning here
-proc deck::run {deck_path log_path} {
+# non-zero exit is an error, since a partial run has no meaning here, except
+# a failed measure of a name in may_fail, which a division check expects
+proc deck::run {deck_path log_path {may_fail {t_edge}}} {
     set status [catch {exec ngspice -b $deck_path >& $log_path} message]
     set channel [open $log_path r]
     set log [read $channel]
@@ -48,6 +49,9 @@ proc deck::run {deck_path log_path} {
         error "ngspice failed on $deck_path: $message"
     }
     foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error:\s*measure\s+(\S+)} $line -> name] && $name in $may_fail} {
+            continue
+        }
         if {[regexp {^\s*(Error|ERROR|Fatal)\y|Timestep too small|simulation\(s\) aborted} $line]} {
             error "ngspice: $line (see $log_path)"
         }
