@@ -49,3 +49,7 @@ Each entry is a failure met while building the first cut, with its cause and fix
 **TSPC ripple stages lose state at ff and 125 C.** With six TSPC toggle stages, fout divided pclk by 23 and by 16 instead of 64 at ff, 1.98 V, 125 C, while div32 still divided by 8. Stages 4 to 6 hold one clock phase for 6 to 24 ns, and their floating nodes leak away in that time. Stages 3 to 6 are now static master-slave toggle flip-flops with the same pins. Stages 1 and 2 and the swallow flip-flops stay TSPC, since none of their phases is longer than one pclk period.
 
 **Wire loads counted twice.** The top netlist added estimates on pclk and mc that the counter already carries inside its cell. The top now keeps only the DAC-to-core route.
+
+**No operating point for the whole divider at ss_hot.** At 125 C the top level failed gmin and source stepping, fell back to a transient operating point and did not finish within 12 minutes. The core-level decks converged. A 1 Gohm shunt from every node to ground (ngspice option rshunt, set for every simulation in the sign-off configuration) lets source stepping complete; it loads a TSPC storage node by less than 2 nA.
+
+**Mismatch draw compared against six digits.** The mismatch deck compares one device's threshold shift in every transient with its first value, which ngspice keeps as text of six significant digits. A relative tolerance of 1e-6 then flagged 3 of 20 samples as moved. The tolerance is now 1e-4, far below the spread between samples.
