@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by working concrete cases through it by hand. The table keeps each finding with the test or run that covers it. A second reading of the plan and the specification gave two more cases, S1 and S2, each checked by a short simulation.
+The plan was reviewed before any circuit existed. Each finding is a concrete failing case worked through the plan, and the table keeps it with its fix and the test or run that covers it. A second reading of the plan and the specification gave two more cases, S1 and S2, and each was then checked by a short simulation.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - medium
      - Synchroniser and settling cycles made each failing code cost 36 cycles, over 600 in the worst case.
      - i_tail settles within 50 ns. The next window starts one cycle after the step, so a failing code costs 35 cycles and the worst case is 596.
-     - The logic check (make logic-check) sweeps the first passing code over 0, 7 and 15, with a no-pass case and a pass-then-fail case, each against 600 cycles. Row calibration_cycles.
+     - The logic check (make logic-check) sweeps the first passing code over 0, 7, 14 and 15, with a no-pass case and a pass-then-fail case, each against 600 cycles. The longest search is 564 cycles, for no pass or a first pass at code 15, since a pass at code 15 ends the search as a fail. Row calibration_cycles.
    * - R5
      - medium
      - A pair with one PMOS mirror cannot pull pclk below its tail node, so at ff_cold pclk need not cross the inverter threshold.
@@ -60,10 +60,10 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
    * - S1
      - high
      - A slow die calibrated at -40 C and 1.98 V can stop dividing once it reaches 125 C at 1.62 V, because the code stays frozen. Every row recalibrates at its own corner, so none of them shows it.
-     - The crossed run calibrates at one end of the range and divides at the other, in both directions, for each process.
-     - Rows calibration_drift_cold_to_hot and calibration_drift_hot_to_cold of the project configuration (bench drift) at tt, ss_hot and ff_cold.
+     - The crossed run calibrates at one end of the range and divides at the other, in both directions, for each process. The case holds: calibrated cold, the core takes code 2 or 3, and hot it needs code 10 or 11, a 1.6:1 change that one code of margin cannot cover. Calibrated hot, it divides cold. No fix is built yet, and the row stays open.
+     - Rows calibration_drift_cold_to_hot (not met) and calibration_drift_hot_to_cold (met) of the project configuration (bench drift) at tt, ss_hot and ff_cold.
    * - S2
      - high
      - If a reset between bisection transients drew the mismatch again, each transient of one sample would simulate another die, and the code would belong to none of them.
-     - The mismatch deck reads the threshold shift of one prescaler device in every transient and prints no figure where it moves.
-     - Rows mismatch_by4 and mismatch_by5. The sample's draw was seen to stay fixed across reset under the sign-off tool, which sets the seed in the deck's options.
+     - The case does not occur under the sign-off tool, which writes each sample's seed into the deck's options, so every reset draws the same die again. The mismatch deck still reads the threshold shift of one prescaler device in every transient and prints no figure where it moves.
+     - Rows mismatch_by4 and mismatch_by5 (20 samples, no draw moved). The project's tests check that a moved draw is flagged.

@@ -9,7 +9,7 @@ xinp up q_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=
 xinn down q_p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches xinp
 
 * pmos mirrors
-* Regular pfets need 1.1 to 1.3 V of vsg at ss_cold, which would push the pair into triode at the high input common mode.
+* regular pfets need 1.1 to 1.3 V of vsg at ss_cold, which would push the pair into triode at the high input common mode.
 xloadp up up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ lvt at 12/0.35 keeps vsg near 0.9 V at ss_cold
 xloadn down down vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ matches xloadp
 xsrc cmp up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 1:1 of xloadp

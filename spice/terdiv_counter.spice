@@ -5,7 +5,7 @@
 .subckt terdiv_counter vdd vss pclk sel0 sel1 sel2 sel3 hold4 mc div32 fout
 
 * ripple chain, counting up
-* Stages 3 to 6 are static because their clock phases outlast tspc storage at ff and 125 C.
+* stages 3 to 6 are static, since their clock phases outlast tspc storage at ff and 125 C
 xstage1 vdd vss pclk q1 qb1 terdiv_tspc_toggle
 xstage2 vdd vss qb1 q2 qb2 terdiv_tspc_toggle
 xstage3 vdd vss qb2 q3 qb3 terdiv_static_toggle
@@ -18,7 +18,7 @@ xdiv32 vdd vss qb3 div32 terdiv_inv
 xfout vdd vss qb6 fout terdiv_inv
 
 * 63 decode
-* Only stage 1 moves on the edges into and out of 63, so load needs no other timing.
+* only stage 1 moves on the edges into and out of 63, so load needs no other timing.
 xhigh234 vdd vss qb2 qb3 qb4 high234 terdiv_nor3
 xhigh56 vdd vss qb5 qb6 high56 terdiv_nor2
 xupper vdd vss high234 high56 upperb terdiv_nand2

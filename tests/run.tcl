@@ -64,6 +64,8 @@ foreach {name train ratio expected} {
     one_5_among_4 {4 10 5 1 4 10} 4 0
     one_4_among_5 {5 10 4 1 5 10} 5 0
     too_few_edges {4 6} 4 0
+    free_running_2_percent_slow {4.08 20} 4 0
+    free_running_2_percent_fast {3.92 20} 4 0
 } {
     set log [run_fragment divides_$name probe [expand_train $train] $t_in [list {*}$before "set ratio = $ratio"] \
         divides.ctl [list {echo "test_divides = $divides"}]]

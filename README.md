@@ -19,7 +19,39 @@ iref ---->| tail-current DAC              |<-------------------| calibration log
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (the cells' SPICE netlists with junction areas and estimated wire loads; nothing is extracted yet), in the `signoff run signoff/terdiv.toml` of .ci/run on a clean clone of this revision, read from build/signoff/terdiv/spec/values.csv. Rows are the specification's, with the calibrated code of each corner.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| divide_256, input periods per output period at 2.7 GHz | 255.95 to 256.05 | 256.000 | 256.000 | 256.000 | 256.000 |
+| divide_271 | 270.95 to 271.05 | 271.000 | 271.000 | 271.001 | 271.001 |
+| channels_typical, error after a change from select 0 (selects 1, 2, 4, 8) | -0.05 to 0.05 | 0.0002 at most | | | |
+| sensitivity_by4 at 2.45 GHz (mV peak) | 110 or less | 13.8 | 36.3 | 13.8 | 25.0 |
+| sensitivity_by5 (mV peak) | 110 or less | 17.5 | 13.8 | 13.8 | 32.5 |
+| input_capacitance at 2.45 GHz (fF) | 60 or less | 45.7 | 45.8 | 47.8 | 45.2 |
+| input_resistance (kohm) | 2 or more | 9.74 | 9.10 | 8.34 | 10.5 |
+| supply_power at 2.45 GHz (mW) | 16 or less | 7.56 | | | |
+| calibration_divides | 1 | 1 | 1 | 1 | 1 |
+| calibration_cycles (reference cycles, Icarus) | 600 or less | 246 | 456 | 141 | 141 |
+| mismatch_by4, mismatch_by5 (20 samples) | 1 in every sample | | 20 of 20 | | |
+| stretch_sensitivity (mV peak) | 60 or less | 17.5 | | | |
+| stretch_fmax at 200 mV (GHz) | 3.2 or more | | 2.8 (missed) | | |
+| calibration_drift_cold_to_hot (project row) | 1 | 0 (missed) | 0 (missed) | | 0 (missed) |
+| calibration_drift_hot_to_cold (project row) | 1 | 1 | 1 | | 1 |
+
+The calibrated code is 6 at tt, 12 at ss_hot and 3 at ss_cold and ff_cold. At every corner the calibration logic, stepping up from code 0 on the core's pass or fail, chose the same code as the bisection of the benches. The least amplitudes are low because the prescaler oscillates freely near fin/4 at the calibrated current, so a weak input locks it. The search steps are 3.75 mV, and each figure is the lowest amplitude that passed.
+
+The sensitivity deck also prints the input stage figures behind the sensitivity budget, at 50 mV and 2.45 GHz:
+
+| Figure | Budget | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| loaded differential gain (clock over gate) | 2.8 or more | 3.39 | 3.12 | 3.96 | 3.33 |
+| coupling (gate over source EMF) | 0.9 or more | 0.93 | 0.94 | 0.93 | 0.93 |
+| clock common mode below vdd (V) | 0.5 to 0.6 at nominal resistance | 0.54 | 0.64 | 0.60 | 0.46 |
+| data common mode above clock common mode (V) | 0.3 or more | 0.43 | 0.46 | 0.49 | 0.37 |
+| FF1 master tail VDS, least (V) | 0.15 or more at the slow corners | 0.45 | 0.17 | 0.18 | 0.74 |
+
+The calibration_drift_cold_to_hot row is the project's own and is not met: a core calibrated at -40 C and 1.98 V takes code 2 (3 at ff), while at 125 C and 1.62 V its lowest passing code is 10 (tt) or 11 (ss and ff). The code therefore has to be searched again after a temperature change, and how far the temperature may move after calibration is not stated yet.
 
 ## Use
 
@@ -67,10 +99,22 @@ Ripple stages 1 and 2 and the swallow flip-flops are TSPC. Stages 3 to 6 are sta
 
 Every bench finds its own calibrated code first. With hold4 high, 2.7 GHz at 200 mV peak, it bisects over the code in four transients for the lowest code at which the prescaler clock (pclk) shows exactly 16 periods of four input periods each, and adds one. Signals enter through 100 ohm (fin) or 1 kohm (logic pins).
 
-BENCH_TABLE
+| Bench | Circuit | Runs in CI | Prints | Longest run in CI |
+|---|---|---|---|---|
+| divider | whole divider, 2.7 GHz, two output periods after the power-up frame | selects 0 and 15 at 4 corners | periods | 7.8 min |
+| channels | whole divider, 2.45 GHz, select 0 then 1, 2, 4 or 8 at 140 ns | 4 at tt | error | 5.8 min |
+| power | whole divider, 2.45 GHz, mean supply current over one output period | 1 at tt | power_mw | 4.3 min |
+| sensitivity | core, converter and DAC; amplitude bisection by 4 and by 5 | 4 corners | by4_mv, by5_mv, worst_mv, input stage figures | 2.2 min |
+| input_load | same; Fourier of pin voltage and current (benches/scripts/input_load.tcl) | 4 corners | cin_ff, rin_ohm | 0.7 min |
+| mismatch | same, 20 fixed seeds | 20 at ss_hot | by4, by5 | 0.7 min |
+| fmax | same; frequency bisection at 200 mV | 1 at ss_hot | fmax_ghz | 1.6 min |
+| calibration | core per code, logic in Icarus, core at the chosen code (benches/scripts/calibration.tcl) | 4 corners | divides, search_cycles, code | 1.5 min |
+| drift | core calibrated at one end of the range, dividing at the other | tt, ss_hot, ff_cold | drift_cold_to_hot, drift_hot_to_cold | 1.2 min |
+
+These times were taken with eight runs at a time on 8 cores. The whole .ci/run took 17 minutes, the planted fault included. The mismatch deck reads the threshold shift of one prescaler device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die.
 
 The calibration bench runs ngspice on the core at each code from 0 up to the first that passes, gives that table to the calibration logic in Icarus (benches/calibration_harness.sv), and checks the core by 4 and by 5 at the code that the logic chose. Until the real-number model exists, search_cycles comes from this Icarus run.
 
 ## Open items
 
-signoff/pending lists every figure that is not met and every part of the specification that is not built yet: the layout of the core, the real-number model, the logic bench, reset test and flow, and two of the planted faults. The first-cut design notes are in doc/failures.md and the review of the plan in doc/design_review.rst.
+signoff/pending lists every figure that is not met and every part of the specification that is not built yet: the layout of the core, the real-number model, the logic bench, reset test and flow, three of the four planted faults, the crossing runs and the datasheet. The planted fault that exists (tests/faults/replica_full_tail.patch) gives the swing-reference replica of the prescaler a whole tail current, and the calibration_divides row catches it at every corner. The first-cut design notes are in doc/failures.md and the review of the plan in doc/design_review.rst.
