@@ -14,7 +14,7 @@ fin ----->| input stage |---------->| 4/5 prescaler |----->| cml2cmos |----->| /
           +-------------------------------+      code[3:0]     +---------------------+
 iref ---->| tail-current DAC              |<-------------------| calibration logic   |<--- ref, rst_n, target[7:0]
           +-------------------------------+                    +---------------------+
-                   terdiv_core = input stage + prescaler + mc shifter
+      terdiv_core = input stage + prescaler + mc shifter; the DAC also feeds i_conv to cml2cmos
 ```
 
 ## Results
@@ -117,4 +117,4 @@ The calibration bench runs ngspice on the core at each code from 0 up to the fir
 
 ## Open items
 
-signoff/pending lists every figure that is not met and every part of the specification that is not built yet: the layout of the core, the real-number model, the logic bench, reset test and flow, three of the four planted faults, the crossing runs and the datasheet. The planted fault that exists (tests/faults/replica_full_tail.patch) gives the swing-reference replica of the prescaler a whole tail current, and the calibration_divides row catches it at every corner. The first-cut design notes are in doc/failures.md and the review of the plan in doc/design_review.rst.
+signoff/pending lists every figure that is not met and every part of the specification that is not built yet: the layout of the core, the real-number model, the logic bench, reset test and flow, three of the four planted faults, the crossing runs and the datasheet. The planted fault that exists (tests/faults/replica_full_tail.patch) gives the swing-reference replica of the prescaler a whole tail current, and the faults check of the sign-off run finds that the calibration_divides row fails with it. The first-cut design notes are in doc/failures.md and the review of the plan in doc/design_review.rst.
