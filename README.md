@@ -19,7 +19,7 @@ iref ---->| tail-current DAC              |<-------------------| calibration log
 
 ## Results
 
-Every figure below is from the schematic (the cells' SPICE netlists with junction areas and estimated wire loads; nothing is extracted yet), in the `signoff run signoff/terdiv.toml` of .ci/run on a clean clone of this revision, read from build/signoff/terdiv/spec/values.csv. Rows are the specification's, with the calibrated code of each corner.
+Every figure below is from the schematic (the cells' SPICE netlists with junction areas and estimated wire loads; nothing is extracted yet), in the `signoff run signoff/terdiv.toml` of .ci/run on a clean clone of this design (only this README has changed since that run), read from build/signoff/terdiv/spec/values.csv. Rows are the specification's, with the calibrated code of each corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -102,16 +102,16 @@ Every bench finds its own calibrated code first. With hold4 high, 2.7 GHz at 200
 | Bench | Circuit | Runs in CI | Prints | Longest run in CI |
 |---|---|---|---|---|
 | divider | whole divider, 2.7 GHz, two output periods after the power-up frame | selects 0 and 15 at 4 corners | periods | 7.8 min |
-| channels | whole divider, 2.45 GHz, select 0 then 1, 2, 4 or 8 at 140 ns | 4 at tt | error | 5.8 min |
-| power | whole divider, 2.45 GHz, mean supply current over one output period | 1 at tt | power_mw | 4.3 min |
-| sensitivity | core, converter and DAC; amplitude bisection by 4 and by 5 | 4 corners | by4_mv, by5_mv, worst_mv, input stage figures | 2.2 min |
-| input_load | same; Fourier of pin voltage and current (benches/scripts/input_load.tcl) | 4 corners | cin_ff, rin_ohm | 0.7 min |
-| mismatch | same, 20 fixed seeds | 20 at ss_hot | by4, by5 | 0.7 min |
-| fmax | same; frequency bisection at 200 mV | 1 at ss_hot | fmax_ghz | 1.6 min |
-| calibration | core per code, logic in Icarus, core at the chosen code (benches/scripts/calibration.tcl) | 4 corners | divides, search_cycles, code | 1.5 min |
+| channels | whole divider, 2.45 GHz, select 0 then 1, 2, 4 or 8 at 140 ns | 4 at tt | error | 6.5 min |
+| power | whole divider, 2.45 GHz, mean supply current over one output period | 1 at tt | power_mw | 4.1 min |
+| sensitivity | core, converter and DAC; amplitude bisection by 4 and by 5 | 4 corners | by4_mv, by5_mv, worst_mv, input stage figures | 2.5 min |
+| input_load | same; Fourier of pin voltage and current (benches/scripts/input_load.tcl) | 4 corners | cin_ff, rin_ohm | 0.8 min |
+| mismatch | same, 20 fixed seeds | 20 at ss_hot | by4, by5 | 0.8 min |
+| fmax | same; frequency bisection at 200 mV | 1 at ss_hot | fmax_ghz | 1.8 min |
+| calibration | core per code, logic in Icarus, core at the chosen code (benches/scripts/calibration.tcl) | 4 corners | divides, search_cycles, code | 1.3 min |
 | drift | core calibrated at one end of the range, dividing at the other | tt, ss_hot, ff_cold | drift_cold_to_hot, drift_hot_to_cold | 1.2 min |
 
-These times were taken with eight runs at a time on 8 cores. The whole .ci/run took 17 minutes, the planted fault included. The mismatch deck reads the threshold shift of one prescaler device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die.
+These times were taken with eight runs at a time on 8 cores. The whole .ci/run took 18 minutes, the planted fault included. The mismatch deck reads the threshold shift of one prescaler device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die.
 
 The calibration bench runs ngspice on the core at each code from 0 up to the first that passes, gives that table to the calibration logic in Icarus (benches/calibration_harness.sv), and checks the core by 4 and by 5 at the code that the logic chose. Until the real-number model exists, search_cycles comes from this Icarus run.
 
