@@ -32,6 +32,7 @@ let modulus = 256 + (v(sel0) + 2*v(sel1) + 4*v(sel2) + 8*v(sel3))/v(vdd)
 let modulus_end = floor(modulus[length(modulus) - 1] + 0.5)
 set less = "$&modulus_end"
 set t_from = 140e-9
+* t_from and the run length follow the deck parameter t_change of 140 ns
 set skip = 0
 set frames = 1
 set figure = error

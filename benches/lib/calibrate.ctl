@@ -1,5 +1,5 @@
 * bench calibration: lowest code that divides 2.7 GHz by 4 at 200 mV, plus one
-* needs: the deck params code, freq, amp and held; sets code_cal and cal_ok
+* needs: the deck params code, freq, amp and held; sets code_cal
 set lo = 0
 set hi = 15
 set freq = 2.7e9
