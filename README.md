@@ -19,7 +19,7 @@ iref ---->| tail-current DAC              |<-------------------| calibration log
 
 ## Results
 
-Every figure below is from the schematic (the cells' SPICE netlists with junction areas and estimated wire loads; nothing is extracted yet), in the `signoff run signoff/terdiv.toml` of .ci/run on a clean clone of this design (only this README has changed since that run), read from build/signoff/terdiv/spec/values.csv. Rows are the specification's, with the calibrated code of each corner.
+Every figure below is from the schematic (the cells' SPICE netlists with junction areas and estimated wire loads; nothing is extracted yet), in the `signoff run signoff/terdiv.toml` of .ci/run on a clean clone of this design (only comments and this README have changed since that run), read from build/signoff/terdiv/spec/values.csv. Rows are the specification's, with the calibrated code of each corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
