@@ -14,6 +14,4 @@ x1 vdd vss fin i_fixed clk_p clk_n terdiv_input
 x2 vdd vss i_tail mc vref mc_p mc_n terdiv_mc_shift
 x3 vdd vss i_tail clk_p clk_n mc_n vref q_p q_n terdiv_prescaler
 
-cqp q_p vss 4f $ wire estimate
-cqn q_n vss 4f $ wire estimate
 .ends terdiv_core

@@ -5,8 +5,6 @@
 * coupling and bypass
 xcc gin fin sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 800 fF, 0.9 of fin at the gate
 xcb gref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, ac ground for the reference gate
-cfin fin vss 5f $ wire estimate, bottom plate and route
-cgin gin vss 2f $ wire estimate
 
 * gate bias
 xrb1 vb gin vss sky130_fd_pr__res_high_po w=0.69 l=25 $ 12 kohm, input resistance near 8 kohm
@@ -18,8 +16,6 @@ xir clk_p gref src vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5
 xrd1 cm clk_n vss sky130_fd_pr__res_high_po w=1.41 l=1.8 $ 690 ohm
 xrd2 cm clk_p vss sky130_fd_pr__res_high_po w=1.41 l=1.8
 xrcm vdd cm vss sky130_fd_pr__res_high_po w=5.73 l=1 $ 130 ohm, with the loads 0.55 V below vdd
-ccp clk_p vss 10f $ wire estimate, route to six latches
-ccn clk_n vss 10f $ wire estimate
 
 * tail
 xt src nbf vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18 $ 1:10 of the i_fixed diode

@@ -16,8 +16,6 @@ xcn sh ck_n tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.30
 
 xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 1:5 of the i_tail diode
 
-cqp q_p vss 2f $ wire estimate
-cqn q_n vss 2f $ wire estimate
 .ends terdiv_latch
 
 * latch with a merged nor on its data side, q_p = nor(a, b) while ck_p is high
@@ -38,6 +36,4 @@ xcn sh ck_n tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.30
 
 xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 1:5 of the i_tail diode
 
-cqp q_p vss 2f $ wire estimate
-cqn q_n vss 2f $ wire estimate
 .ends terdiv_latch_nor

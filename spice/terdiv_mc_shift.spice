@@ -16,6 +16,4 @@ xb mc_p vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.5
 
 xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 1:1.25 of the i_tail diode
 
-cp mc_p vss 2f $ wire estimate
-cn mc_n vss 5f $ wire estimate, route to ff3
 .ends terdiv_mc_shift

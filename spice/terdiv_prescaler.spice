@@ -21,5 +21,4 @@ xrr vdd vref vss sky130_fd_pr__res_high_po w=1.41 l=2.1 $ equal to the latch loa
 xtr vref nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 1:2.5, half a latch tail
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds vref against kickback from the reference gates
 
-cq3 q3_n vss 1f $ wire estimate, balances q3_p
 .ends terdiv_prescaler
