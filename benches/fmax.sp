@@ -10,6 +10,7 @@ alterparam amp = 0.2
 * highest frequency by 4, then by 5 from there down
 set knob = freq
 set fail_end = 5.6e9
+set fail_stretch = 1.25
 set steps = 6
 set ratio = 4
 set held = 1

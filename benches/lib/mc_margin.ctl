@@ -1,0 +1,34 @@
+* mc input of ff3 against vref at 2.7 GHz and 200 mV at code_cal, dividing by 5 then by 4
+* margin_high_mv: vref less the highest mc_n while mc is high; margin_low_mv: the lowest mc_n less vref while mc is low
+set freq = 2.7e9
+alterparam freq = 2.7e9
+alterparam amp = 0.2
+alterparam code = $code_cal
+save v(vdd) v(pclk) v(xcore.mc_n) v(xcore.vref)
+
+set ratio = 5
+alterparam held = 0
+reset
+.include transient.ctl
+let mc_below = v(xcore.vref) - v(xcore.mc_n)
+meas tran mc_high_margin min mc_below from=$t_start to=$&t_stop_v
+set margin_high = "$&mc_high_margin"
+destroy all
+
+set ratio = 4
+alterparam held = 1
+reset
+.include transient.ctl
+let mc_above = v(xcore.mc_n) - v(xcore.vref)
+meas tran mc_low_margin min mc_above from=$t_start to=$&t_stop_v
+set margin_low = "$&mc_low_margin"
+destroy all
+
+let margin_high_mv = 1000*$margin_high
+let margin_low_mv = 1000*$margin_low
+let mc_margin_mv = margin_high_mv
+if margin_low_mv lt margin_high_mv
+  let mc_margin_mv = margin_low_mv
+end
+print margin_high_mv margin_low_mv mc_margin_mv
+save v(vdd) v(pclk)
