@@ -3,7 +3,8 @@ terdiv core mismatch sample at 2.7 GHz
 
 .control
 .include lib/core_control.ctl
-set sample_probe = "@m.xcore.x3.xm1.xdr.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+* a device of the converter, which stays a schematic, since extraction renames the core's devices
+set sample_probe = "@m.xconv.xtail.msky130_fd_pr__nfet_01v8[delvto]"
 set sample_moved = 0
 .include lib/calibrate.ctl
 

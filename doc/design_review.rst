@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. Each finding is a concrete failing case worked through the plan, and the table keeps it with its fix and the test or run that covers it. A second reading of the plan and the specification gave two more cases, S1 and S2, and each was then checked by a short simulation.
+The plan was reviewed before any circuit existed. Each finding is a concrete failing case worked through the plan, and the table keeps it with its fix and the test or run that covers it. A second reading of the plan and the specification gave two more cases, S1 and S2, and each was then checked by a short simulation. The first cut was then reviewed on its netlists and runs (C1 to C6), and the plan that changed after it (temperature tracking, layout of the core, the model) was reviewed again (D1 to D6).
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,89 @@ The plan was reviewed before any circuit existed. Each finding is a concrete fai
      - If a reset between bisection transients drew the mismatch again, each transient of one sample would simulate another die, and the code would belong to none of them.
      - The case does not occur under the sign-off tool, which writes each sample's seed into the deck's options, so every reset draws the same die again. The mismatch deck still reads the threshold shift of one prescaler device in every transient and prints no figure where it moves.
      - Rows mismatch_by4 and mismatch_by5 (20 samples, no draw moved). The project's tests check that a moved draw is flagged.
+
+First cut
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - A die calibrated at -40 C and 1.98 V stops dividing 2.7 GHz at 125 C and 1.62 V at every process, because the need rises about 1.6 times with temperature and the code is frozen.
+     - A share of the DAC unit current rises with temperature, and the search runs with a share of i_tail switched off (calibration derate), so the released current covers the supply term.
+     - The drift bench calibrates at each of the four ends of the temperature and supply range and divides by 4 and by 5 at the other three. Its twelve rows bind at tt, ss_hot and ff_cold, and run at the passive crossings in make crossings.
+   * - C2
+     - medium
+     - FF3's mc_n input hung on four latch loads in series, and kickback from the reference-side input device brought its low level within 17 mV of vref at tt while dividing by 5.
+     - The shifter drives mc_n from one latch load with two latch tails, so mc_n low is 1.5 swings below vref, and a 100 fF MIM capacitor holds the kickback under 20 mV.
+     - Row mc_margin of the core configuration (bench core, every corner, on the extracted core): the smaller of vref less the highest mc_n while mc is high and the lowest mc_n less vref while mc is low, 60 mV or more.
+   * - C3
+     - medium
+     - The sensitivity search never simulated its fail end, so a figure one step above it was a bound, not a least amplitude.
+     - The search simulates both ends, and moves the fail end down by halves (up to three times) until a failure is seen. With no failure it prints no figure.
+     - The sensitivity deck prints by4_fail_mv and by5_fail_mv, the failing amplitude beside each figure. The fmax deck moves its fail end up by a quarter the same way.
+   * - C4
+     - low
+     - At the calibrated code the core stops dividing 0.5 GHz at ff_cold even at 300 mV, and 3.0 GHz at ss_hot. Neither is in the specification, but an integrator needs the window.
+     - The datasheet states the frequency window at 200 mV with a curve of least amplitude against frequency at three corners.
+     - Not built yet. It comes with the datasheet and its plot target.
+   * - C5
+     - low
+     - The reference clock port is the escaped identifier ``\ref``, which flow scripts and constraints have to quote.
+     - A plain port name.
+     - Not built yet. It comes with the logic flow and its constraints.
+   * - C6
+     - medium
+     - The calibrated code at ss_hot was 12 of 15 on the schematic, and extraction or a crossing could push the need past the top code.
+     - The DAC range is re-centred so that the calibrated code stays two codes or more below 15.
+     - The calibrated code printed by every bench on the extracted core at each corner, by the drift bench at the four ends, and by make crossings.
+
+Changed plan
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - A window for the temperature ratio taken from one pair of ends fails the other direction: ff calibrated at 125 C would get 43.4 uA at -40 C against a need of 45 uA.
+     - The window is bound by every pair of ends, every supply and every process.
+     - The drift bench at all four ends, both ways, at tt, ss_hot and ff_cold, and at the passive crossings.
+   * - D2
+     - high
+     - A supply change after calibration (15 % in need at ss, 125 C) exceeds one code step whatever the temperature ratio is.
+     - Calibration derate: hold4 switches a share of i_tail off while the search runs.
+     - The drift rows between the two supplies at one temperature. The bias deck prints the derate.
+   * - D3
+     - medium
+     - The plan's 7 % step did not match the DAC, whose step is 1 / (B + code) of the current.
+     - The step is stated at the highest selectable code, and the base is sized for it.
+     - The bias deck prints the step at the highest selectable code.
+   * - D4
+     - medium
+     - A circuit fault that slows every latch alike moves the model and the transistors together, so no model row would catch it.
+     - The model is fitted at codes two away from the calibrated code, and the model fault breaks what the model assumes of the circuit.
+     - Not built yet. It comes with the model and its fault.
+   * - D5
+     - medium
+     - A logic bench run on each corner's parameters has no corner and no order after the model bench.
+     - search_cycles comes from the calibration bench on the model, and the logic bench is corner-free on parameter sets in tests/cases.
+     - Not built yet. It comes with the model and the logic bench.
+   * - D6
+     - low
+     - One latch cell placed six times cannot match both the plain latch and the merged latch.
+     - Two latch cells of one outline, pin order and output wiring.
+     - LVS of the core in the core configuration.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and fix.
+Each entry is a failure met while building the divider, with its cause and fix.
 
 ## Core
 
@@ -15,6 +15,8 @@ Each entry is a failure met while building the first cut, with its cause and fix
 **Clock common mode too close to the data common mode at ff_cold.** With a 110 ohm common-mode resistor the clock common mode sat 0.294 V below the swing reference at ff_cold. A 130 ohm resistor gives 0.31 V, at the cost of about 25 mV of tail VDS at the slow corners.
 
 **Division by 5 with mc low.** Below about 25 uA of i_tail at tt (at the first 1:10 tail mirror) the merged NOR latch of FF1 loses its half-swing margin, and at the top of the code range a weak input lets the loop run free and lock at fin/5. A by-5 count alone therefore does not prove the mc path, so every bench checks by 4 with mc low and by 5 with mc high at one code.
+
+**MC input too close to vref.** The first shifter drove mc_n through four latch loads in series from a quarter of a latch tail. Kickback from FF3's input devices then moved mc_n by about 80 mV, and while dividing by 5 at tt its level came within 18 mV of vref. One latch load with one latch tail gave 45 mV, and half a load with two tails 43 mV, because vref is kicked as well and the mean margin stayed at half a swing. One load with two tails pulls mc_n 1.5 swings below vref, which left 57 mV at ff_cold on the other level (mc_n at vdd, only half a swing above vref). A 100 fF MIM capacitor on mc_n cut its kickback from 35 to 15 mV there, for 78 mV at ff_cold and 100 mV at tt on the schematic.
 
 **Code range above the need.** With i_tail mirrored 1:10 into each latch tail, code 0 (37.5 uA) already divided 2.7 GHz at every corner, so calibration chose code 1 everywhere and the DAC range was wasted. The i_tail diode was doubled, so each tail is 1:5 of i_tail and the lowest passing code moved into the range.
 
@@ -39,6 +41,8 @@ Each entry is a failure met while building the first cut, with its cause and fix
 ## Benches
 
 **ngspice control-language redirection.** `<` and `>` inside `let` and `if` redirect output to files, so a comparison wrote a file and returned garbage. The control fragments use lt, gt, le and ge.
+
+**Sensitivity figures that were bounds.** The amplitude search bisected between 250 mV and 10 mV but never simulated 10 mV, and at tt, ss_cold and ss_hot every point passed, so 13.75 mV was only one step above an untested end. The search now simulates both ends and halves the fail end until a failure is seen. At tt the core divides by 4 down to 7.3 mV and fails at 7.2 mV, because near its calibrated current the prescaler runs free close to fin/4 and a weak input locks it.
 
 **A later save replaces the earlier one.** A second `save` in a deck dropped v(vdd) from the saved vectors, and the threshold expression failed. Every save line now lists all the vectors that the fragments after it read.
 
