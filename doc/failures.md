@@ -57,3 +57,13 @@ Each entry is a failure met while building the divider, with its cause and fix.
 **No operating point for the whole divider at ss_hot.** At 125 C the top level failed gmin and source stepping, fell back to a transient operating point and did not finish within 12 minutes. The core-level decks converged. A 1 Gohm shunt from every node to ground (ngspice option rshunt, set for every simulation in the sign-off configuration) lets source stepping complete; it loads a TSPC storage node by less than 2 nA.
 
 **Mismatch draw compared against six digits.** The mismatch deck compares one device's threshold shift in every transient with its first value, which ngspice keeps as text of six significant digits. A relative tolerance of 1e-6 then flagged 3 of 20 samples as moved. The tolerance is now 1e-4, far below the spread between samples.
+
+## Layout
+
+**Stale cell reused, LVS short.** A second run of a latch script loaded the previous run's .mag and drew the new layout on top of it, which shorted q_p, q_n, sd, sh and tail. Each script now deletes its cell's .mag before loading it.
+
+**Magic DRC on the generator's finger metal.** A via1 is wider than the 0.23 um metal1 stripes and gate pads (via.5a), the lone bottom gate pads were under the metal1 minimum area (met1.6), and tap contacts lacked 0.08 um of local interconnect overlap (li.5). Each via1 now has its own metal1 landing, the bottom pads are enlarged, and the local interconnect on taps is inset 0.08 um.
+
+**Gate contacts alternate at l = 0.15 um.** The generator puts gate contacts on alternate fingers, top and bottom, so nothing tied all the gates of a piece together. A poly bar across the top of each piece joins the fingers before the gate strap.
+
+**Extracted latch 37 % slower.** With the generator's full metal1 stripes, drain and source metal faced each other along every finger (1.75 fF per four-finger piece), and one transparent latch took 95 ps against 70 ps on the schematic at tt. Metal1 is now kept only at the height of each stripe's own line, with the order of the output lines swapped between paired rows, which brought the output load from 33 to 26 fF and the delay to 92 ps.
