@@ -1,7 +1,7 @@
 CONFIG := signoff/terdiv.toml
 CORNER := tt
 
-.PHONY: sim test logic-check signoff bench crossings mismatch100 clean
+.PHONY: sim test logic-check signoff bench crossings mismatch100 layout clean
 
 # division ratio of the whole divider at one corner
 sim:
@@ -33,6 +33,15 @@ crossings:
 # 100 fixed-seed mismatch samples at ss_hot, outside CI
 mismatch100:
 	signoff sim $(CONFIG) mismatch --corner ss_hot --samples 100 -j 8 --out build/mismatch100
+
+# core layout, one Magic script per drawn cell, the top cell last
+LAYOUT_CELLS := terdiv_latch terdiv_latch_nor terdiv_input terdiv_mc_shift terdiv_core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/terdiv_core.gds
+	for cell in $(LAYOUT_CELLS); do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || exit 1; done
+	test -s build/layout/terdiv_core.gds
 
 clean:
 	rm -rf build

@@ -1,0 +1,473 @@
+file mkdir build/layout
+cd build/layout
+file delete terdiv_core.mag
+load terdiv_core
+cellname delete (UNNAMED)
+snap internal
+
+proc f {v} { return [format %.3fum $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+  box values [f [expr {min($x1,$x2)}]] [f [expr {min($y1,$y2)}]] [f [expr {max($x1,$x2)}]] [f [expr {max($y1,$y2)}]]
+  paint $layer
+}
+
+# manhattan path through the given points, square ends
+proc wire {layer width args} {
+  set h [expr {$width / 2.0}]
+  foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+    if {$x2 eq ""} break
+    rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
+  }
+}
+
+proc via1 {x y} {
+  rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+  rect metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+  rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+proc via2 {x y} {
+  rect metal2 [expr {$x-0.19}] [expr {$y-0.14}] [expr {$x+0.19}] [expr {$y+0.14}]
+  rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+  rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+proc via3 {x y} {
+  rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+  rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+  rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+proc via12 {x y} { via1 $x $y; via2 $x $y }
+proc via123 {x y} { via1 $x $y; via2 $x $y; via3 $x $y }
+
+# kit device centred at x y
+proc place {name type x y args} {
+  global dev
+  box values [f $x] [f $y] [f $x] [f $y]
+  magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
+  select cell $name
+  set b [box values]
+  move e [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
+  move n [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
+  select cell $name
+  set b [box values]
+  set dev($name,box) [list [expr {[lindex $b 0] / 200.0}] [expr {[lindex $b 1] / 200.0}] \
+      [expr {[lindex $b 2] / 200.0}] [expr {[lindex $b 3] / 200.0}]]
+  set dev($name,x) $x
+  set dev($name,y) $y
+  select clear
+}
+
+proc mos {name type x y w l nf} {
+  global dev
+  place $name $type $x $y w $w l $l nf $nf guard 0
+  set dev($name,w) $w
+  set dev($name,nf) $nf
+  set dev($name,pitch) [expr {($l < 0.2 && $nf > 1) ? 0.48 : $l + 0.29}]
+}
+
+# source and drain stripe k (0 to nf) and gate finger j
+proc sx {name k} {
+  global dev
+  return [expr {$dev($name,x) + ($k - $dev($name,nf) / 2.0) * $dev($name,pitch)}]
+}
+proc gx {name j} {
+  global dev
+  return [expr {$dev($name,x) + ($j - ($dev($name,nf) - 1) / 2.0) * $dev($name,pitch)}]
+}
+
+# gate bar over the poly contacts on one side (1 top, -1 bottom), returns its outer edge
+proc gatebar {name side} {
+  global dev
+  set y0 [expr {$dev($name,y) + $side * ($dev($name,w) / 2.0 + 0.21)}]
+  set y1 [expr {$dev($name,y) + $side * ($dev($name,w) / 2.0 + 0.38)}]
+  rect metal1 [expr {[gx $name 0] - 0.1}] $y0 [expr {[gx $name [expr {$dev($name,nf) - 1}]] + 0.1}] $y1
+  return $y1
+}
+
+# via1 from every stripe of one parity (0 even, 1 odd) onto a metal2 strap at y
+proc strap {name parity y {x1 ""} {x2 ""}} {
+  global dev
+  for {set k $parity} {$k <= $dev($name,nf)} {incr k 2} {
+    via1 [sx $name $k] $y
+  }
+  if {$x1 eq ""} {
+    set x1 [sx $name $parity]
+    set x2 [sx $name [expr {$dev($name,nf) - (($dev($name,nf) - $parity) % 2)}]]
+  }
+  wire metal2 0.4 $x1 $y $x2 $y
+}
+
+# substrate tap ring, outer edges given
+proc tapring {x1 y1 x2 y2} {
+  foreach {layer inset} {psubdiff 0 locali 0.135 metal1 0.135} {
+    set a [expr {$x1 + $inset}]; set b [expr {$y1 + $inset}]
+    set c [expr {$x2 - $inset}]; set d [expr {$y2 - $inset}]
+    set t [expr {0.6 - 2 * $inset}]
+    rect $layer $a $b $c [expr {$b + $t}]
+    rect $layer $a [expr {$d - $t}] $c $d
+    rect $layer $a $b [expr {$a + $t}] $d
+    rect $layer [expr {$c - $t}] $b $c $d
+  }
+  foreach layer {psc viali} {
+    set a [expr {$x1 + 0.215}]; set b [expr {$y1 + 0.215}]
+    set c [expr {$x2 - 0.215}]; set d [expr {$y2 - 0.215}]
+    rect $layer [expr {$a + 0.3}] $b [expr {$c - 0.3}] [expr {$b + 0.17}]
+    rect $layer [expr {$a + 0.3}] [expr {$d - 0.17}] [expr {$c - 0.3}] $d
+    rect $layer $a [expr {$b + 0.3}] [expr {$a + 0.17}] [expr {$d - 0.3}]
+    rect $layer [expr {$c - 0.17}] [expr {$b + 0.3}] $c [expr {$d - 0.3}]
+  }
+}
+
+proc ntapring {x1 y1 x2 y2} {
+  foreach {layer inset} {nsubdiff 0 locali 0.135 metal1 0.135} {
+    set a [expr {$x1 + $inset}]; set b [expr {$y1 + $inset}]
+    set c [expr {$x2 - $inset}]; set d [expr {$y2 - $inset}]
+    set t [expr {0.6 - 2 * $inset}]
+    rect $layer $a $b $c [expr {$b + $t}]
+    rect $layer $a [expr {$d - $t}] $c $d
+    rect $layer $a $b [expr {$a + $t}] $d
+    rect $layer [expr {$c - $t}] $b $c $d
+  }
+  foreach layer {nsc viali} {
+    set a [expr {$x1 + 0.215}]; set b [expr {$y1 + 0.215}]
+    set c [expr {$x2 - 0.215}]; set d [expr {$y2 - 0.215}]
+    rect $layer [expr {$a + 0.3}] $b [expr {$c - 0.3}] [expr {$b + 0.17}]
+    rect $layer [expr {$a + 0.3}] [expr {$d - 0.17}] [expr {$c - 0.3}] $d
+    rect $layer $a [expr {$b + 0.3}] [expr {$a + 0.17}] [expr {$d - 0.3}]
+    rect $layer [expr {$c - 0.17}] [expr {$b + 0.3}] $c [expr {$d - 0.3}]
+  }
+}
+
+# resistor ends, 1 top and -1 bottom
+proc rend {name side} {
+  global dev
+  set b $dev($name,box)
+  if {$side > 0} {
+    return [list $dev($name,x) [expr {[lindex $b 3] - 1.08}]]
+  }
+  return [list $dev($name,x) [expr {[lindex $b 1] + 1.08}]]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+  rect $layer $x1 $y1 $x2 $y2
+  box values [f $x1] [f $y1] [f $x2] [f $y2]
+  label $name FreeSans 0.3u 0 0 0 c $layer
+  port make
+}
+
+# instance of a drawn cell with its lower left corner at x y
+proc cell {name inst x y {orient ""}} {
+  box values [f $x] [f $y] [f $x] [f $y]
+  getcell $name
+  identify $inst
+  if {$orient ne ""} {
+    select cell $inst
+    $orient
+  }
+  select clear
+}
+
+# centre of a label of an instance
+proc at {inst label} {
+  findlabel $inst/$label
+  set b [box values]
+  return [list [expr {([lindex $b 0] + [lindex $b 2]) / 400.0}] [expr {([lindex $b 1] + [lindex $b 3]) / 400.0}]]
+}
+
+# latch row, flip-flops 3, 1 and 2 from the left
+set pitch 23.5
+set x0 40.0
+set yrow 65.0
+set latches {xm3 terdiv_latch_nor xs3 terdiv_latch xm1 terdiv_latch_nor xs1 terdiv_latch xm2 terdiv_latch xs2 terdiv_latch}
+set i 0
+foreach {inst name} $latches {
+  set lx($inst) [expr {$x0 + $i * $pitch}]
+  cell $name $inst $lx($inst) $yrow
+  incr i
+}
+set xend [expr {$x0 + 5 * $pitch + 20.5}]
+
+# rails across the gaps
+set ytop [expr {$yrow + 37.2}]
+set ynb [expr {$yrow + 5.255}]
+wire metal1 0.6 [expr {$x0 - 0.5}] $ytop [expr {$xend + 0.5}] $ytop
+wire metal1 0.6 [expr {$x0 + 1.0}] [expr {$yrow + 0.3}] [expr {$xend - 1.0}] [expr {$yrow + 0.3}]
+wire metal2 0.3 [expr {$x0 + 1.0}] $ynb [expr {$xend - 1.0}] $ynb
+
+# latch pin heights
+set yd_p [expr {$yrow + 27.78}]
+set yd_n [expr {$yrow + 28.22}]
+set yvr [expr {$yrow + 28.66}]
+set yq_p [expr {$yrow + 29.71}]
+set yq_n [expr {$yrow + 29.21}]
+
+# master to slave and slave to master pairs in the gaps
+foreach {from to} {xm3 xs3 xm1 xs1 xs1 xm2 xm2 xs2} {
+  set g [expr {$lx($from) + 20.5}]
+  set e [expr {$lx($to) + 0.5}]
+  foreach {yq yd dx} [list $yq_p $yd_p 0.9 $yq_n $yd_n 2.1] {
+    set x [expr {$g + $dx}]
+    wire metal2 0.3 [expr {$g - 0.5}] $yq $x $yq
+    via2 $x $yq
+    wire metal3 0.4 $x $yq $x $yd
+    via2 $x $yd
+    wire metal2 0.3 $x $yd $e $yd
+  }
+}
+
+# ff3 output into the nor of ff1
+set g [expr {$lx(xs3) + 20.5}]
+set e [expr {$lx(xm1) + 0.5}]
+set x [expr {$g + 0.6}]
+wire metal2 0.3 [expr {$g - 0.5}] $yq_p $x $yq_p
+via2 $x $yq_p
+wire metal3 0.4 $x $yq_p $x $yd_n
+via2 $x $yd_n
+wire metal2 0.3 $x $yd_n $e $yd_n
+
+# q pair from ff2 over the row, q_p to ff1 and q_n to ff3
+set yover_p [expr {$yrow + 39.0}]
+set yover_n [expr {$yrow + 40.0}]
+set yover_r [expr {$yrow + 41.0}]
+set g [expr {$xend - 0.5}]
+set xqp [expr {$xend + 1.0}]
+set xqn [expr {$xend + 2.0}]
+foreach {yq x yo} [list $yq_p $xqp $yover_p $yq_n $xqn $yover_n] {
+  wire metal2 0.3 $g $yq [expr {$xend + 3.5}] $yq
+  via2 $x $yq
+  wire metal3 0.4 $x $yq $x $yo
+  via3 $x $yo
+}
+set xa1 [expr {$lx(xm1) - 1.5}]
+set xa3 [expr {$x0 - 1.5}]
+wire metal4 0.4 $xqp $yover_p $xa1 $yover_p
+wire metal4 0.4 $xqn $yover_n $xa3 $yover_n
+foreach {x yo e} [list $xa1 $yover_p [expr {$lx(xm1) + 0.5}] $xa3 $yover_n [expr {$x0 + 0.5}]] {
+  via3 $x $yo
+  wire metal3 0.4 $x $yo $x $yd_p
+  via2 $x $yd_p
+  wire metal2 0.3 $x $yd_p $e $yd_p
+}
+
+# clock tree, clk_n runs beside clk_p offset by dx dy
+set dx -0.8
+set dy -1.0
+proc pair {width args} {
+  global dx dy
+  set n {}
+  foreach {x y} $args { lappend n [expr {$x + $dx}] [expr {$y + $dy}] }
+  tree $width $args
+  tree $width $n
+}
+# horizontal runs on metal4, vertical on metal3, a via at every corner
+proc tree {width points} {
+  foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+    if {$x2 eq ""} break
+    if {$y1 == $y2} {
+      wire metal4 $width $x1 $y1 $x2 $y2
+    } else {
+      wire metal3 $width $x1 $y1 $x2 $y2
+    }
+  }
+  foreach {x y} [lrange $points 2 end-2] { via3 $x $y }
+}
+
+set yc [expr {$yrow - 3.0}]
+set yb [expr {$yrow - 6.0}]
+set yu [expr {$yrow - 9.0}]
+set ya [expr {$yrow - 12.0}]
+foreach ff {3 1 2} {
+  set m $lx(xm$ff)
+  set s $lx(xs$ff)
+  set xf($ff) [expr {($m + $s + 20.5) / 2.0}]
+}
+set xr [expr {$xf(1) + 0.4}]
+pair 0.4 $xr $ya [expr {$xf(3) + 0.4}] $ya [expr {$xf(3) + 0.4}] $yc
+pair 0.4 $xr $ya [expr {$xf(2) + 0.4}] $ya [expr {$xf(2) + 0.4}] $yc
+# the middle flip-flop takes the same length through a detour of one latch pitch each way
+pair 0.4 $xr $ya $xr $yu [expr {$xr + $pitch}] $yu [expr {$xr + $pitch}] $yb $xr $yb $xr $yc
+via3 $xr $ya
+via3 [expr {$xr + $dx}] [expr {$ya + $dy}]
+
+# second level and drops; a slave takes clk_n on its ck_p pin
+foreach ff {3 1 2} {
+  set cm [expr {$lx(xm$ff) + 10.25}]
+  set cs [expr {$lx(xs$ff) + 10.25}]
+  set xp [expr {$xf($ff) + 0.4}]
+  set xn [expr {$xf($ff) - 0.4}]
+  set ycn [expr {$yc - 1.0}]
+  wire metal4 0.4 [expr {$cm - 2.0}] $yc [expr {$cs + 2.0}] $yc
+  wire metal4 0.4 [expr {$cm + 2.0}] $ycn [expr {$cs - 2.0}] $ycn
+  via3 $xp $yc
+  via3 $xn $ycn
+  foreach {x y} [list [expr {$cm - 2.0}] $yc [expr {$cs + 2.0}] $yc [expr {$cm + 2.0}] $ycn [expr {$cs - 2.0}] $ycn] {
+    via3 $x $y
+    wire metal3 0.34 $x $y $x [expr {$yrow + 0.4}]
+  }
+}
+
+# input stage below the tree, its clock outputs at its upper edge
+cell terdiv_input x1 0 0
+lassign [at x1 clk_p] xcp ycp
+select cell x1
+move e [expr {round(($xr - $xcp) * 200)}]i
+select clear
+lassign [at x1 clk_p] xcp ycp
+lassign [at x1 clk_n] xcn ycn
+wire metal3 0.4 $xcp $ycp $xr $ya
+set yj [expr {$ycn + 1.5}]
+tree 0.4 [list $xcn $ycn $xcn $yj [expr {$xr + $dx}] $yj [expr {$xr + $dx}] [expr {$ya + $dy}]]
+
+# mc shifter at the left, outputs toward the nor inputs of ff3
+set xbus_vdd 0.5
+set xbus_tail 1.5
+set xbus_ref 2.5
+cell terdiv_mc_shift x2 3.5 52.7
+lassign [at x2 mc_n] xmn ymn
+lassign [at x2 vref] xsr ysr
+lassign [at x2 mc] xmc ymc
+lassign [at x2 vdd] xsv ysv
+lassign [at x2 nb] xsn ysn
+lassign [at x2 vss] xss yss
+set e [expr {$x0 + 0.5}]
+wire metal3 0.5 $xmn $ymn $xmn $yd_n
+via2 $xmn $yd_n
+wire metal2 0.3 $xmn $yd_n $e $yd_n
+set xv3 [expr {$x0 - 0.4}]
+set ytop_core [expr {$yrow + 43.0}]
+wire metal3 0.5 $xsr $ysr $xsr $yover_r
+via3 $xsr $yover_r
+wire metal3 0.5 $xmc $ymc $xmc $ytop_core
+pin mc metal3 [expr {$xmc - 0.25}] [expr {$ytop_core - 0.6}] [expr {$xmc + 0.25}] $ytop_core
+
+# vref over the row to ff3 and ff1
+set xv1 [expr {$lx(xm1) - 0.6}]
+wire metal4 0.4 $xbus_ref $yover_r $xv1 $yover_r
+foreach {x e} [list $xv3 [expr {$x0 + 0.5}] $xv1 [expr {$lx(xm1) + 0.5}]] {
+  via3 $x $yover_r
+  wire metal3 0.4 $x $yover_r $x $yvr
+  via2 $x $yvr
+  wire metal2 0.3 $x $yvr $e $yvr
+}
+
+# tail current diode and half-tail swing reference
+set yg 10.0
+mos dt nfet_01v8 10.0 $yg 4 0.5 4
+mos tr nfet_01v8 21.0 $yg 4 0.5 10
+tapring 5.0 5.0 28.0 15.0
+place rr res_high_po_1p41 33.0 $yg l 2.1 guard 0
+place cr cap_mim_m3_1 50.0 14.0 w 10 l 10
+
+set ytail 13.0
+foreach name {dt tr} {
+  set bar [gatebar $name 1]
+  wire metal1 0.26 [gx $name 1] [expr {$bar - 0.1}] [gx $name 1] $ytail
+  via1 [gx $name 1] $ytail
+  strap $name 0 [expr {$yg - 1.0}] 5.3 [sx $name $dev($name,nf)]
+}
+strap dt 1 [expr {$yg + 1.0}]
+strap tr 1 [expr {$yg + 1.0}]
+via1 5.3 [expr {$yg - 1.0}]
+wire metal2 0.4 [sx dt 3] [expr {$yg + 1.0}] [sx dt 3] $ytail
+wire metal2 0.4 $xbus_tail $ytail [gx tr 9] $ytail
+via2 $xbus_tail $ytail
+
+# vref
+set yref 18.0
+set xtd [expr {[sx tr 9] + 0.2}]
+via2 $xtd [expr {$yg + 1.0}]
+wire metal3 0.5 $xtd [expr {$yg + 1.0}] $xtd $yref
+via2 $xtd $yref
+lassign [rend rr 1] xr1 yr1
+lassign [rend rr -1] xr2 yr2
+via1 $xr1 $yr1
+wire metal2 0.4 $xr1 $yr1 $xr1 $yref
+lassign $dev(cr,box) cx1 cy1 cx2 cy2
+set xcap [expr {$cx1 - 1.6}]
+wire metal2 0.4 $xbus_ref $yref $xcap $yref
+via2 $xbus_ref $yref
+via2 $xcap $yref
+wire metal3 0.5 $xcap $yref $xcap 14.0
+via3 $xcap 14.0
+wire metal4 1.0 $xcap 14.0 [expr {$cx1 + 1.5}] 14.0
+wire metal3 0.5 $xbus_ref $yref $xbus_ref $yover_r
+via3 $xbus_ref $yover_r
+
+# tail current to the latch row and the shifter
+wire metal3 0.4 $xbus_tail $ytail $xbus_tail $ynb
+via3 $xbus_tail $ynb
+via3 [expr {$x0 - 1.5}] $ynb
+wire metal4 0.4 $xbus_tail $ynb [expr {$x0 - 1.5}] $ynb
+via2 [expr {$x0 - 1.5}] $ynb
+wire metal2 0.3 [expr {$x0 - 1.5}] $ynb [expr {$x0 + 1.0}] $ynb
+via2 $xbus_tail $ysn
+wire metal2 0.4 $xbus_tail $ysn [expr {$xsn + 0.2}] $ysn
+
+# fixed current diode beside the input stage
+lassign [at x1 nbf] xnb ynbf
+set xf0 [expr {$xnb - 8.5}]
+mos df nfet_01v8 $xf0 $ynbf 4 1 4
+tapring [expr {$xf0 - 4.0}] [expr {$ynbf - 4.5}] [expr {$xf0 + 4.0}] [expr {$ynbf + 4.5}]
+set bar [gatebar df 1]
+set yfx [expr {$ynbf + 3.2}]
+wire metal1 0.26 [gx df 1] [expr {$bar - 0.1}] [gx df 1] $yfx
+via1 [gx df 1] $yfx
+strap df 1 [expr {$ynbf + 1.0}]
+strap df 0 [expr {$ynbf - 1.0}] [expr {$xf0 - 3.7}] [expr {$xf0 + 3.7}]
+via1 [expr {$xf0 - 3.7}] [expr {$ynbf - 1.0}]
+via1 [expr {$xf0 + 3.7}] [expr {$ynbf - 1.0}]
+set xfd [sx df 3]
+set xfo [expr {$xf0 - 6.0}]
+wire metal2 0.4 $xfd [expr {$ynbf + 1.0}] $xfd $yfx $xfo $yfx
+wire metal2 0.4 $xnb $ynbf [expr {$xf0 + 2.6}] $ynbf [expr {$xf0 + 2.6}] $yfx $xfd $yfx
+pin i_fixed metal2 [expr {$xfo - 0.2}] [expr {$yfx - 0.2}] [expr {$xfo + 0.5}] [expr {$yfx + 0.2}]
+
+# ground
+set yvss 51.0
+wire metal1 1.0 3.0 $yvss [expr {$xend - 1.5}] $yvss
+lassign [at x1 vss] xiv yiv
+wire metal1 1.0 $xiv $yiv $xiv $yvss
+wire metal1 1.0 $xss $yss $xss $yvss
+wire metal1 1.0 8.0 14.5 8.0 $yvss
+wire metal1 1.0 $xf0 [expr {$ynbf + 4.2}] $xf0 $yvss
+foreach x [list [expr {$x0 + 2.0}] [expr {$xend - 2.0}]] {
+  wire metal1 1.0 $x $yvss $x [expr {$yrow + 0.3}]
+}
+wire metal3 0.6 [expr {$cx1 + 3.0}] [expr {$cy2 - 0.3}] [expr {$cx1 + 3.0}] $yvss
+via2 [expr {$cx1 + 3.0}] $yvss
+via1 [expr {$cx1 + 3.0}] $yvss
+pin vss metal1 3.0 [expr {$yvss - 0.5}] 4.0 [expr {$yvss + 0.5}]
+
+# supply
+set ybot -1.5
+lassign [at x1 vdd] xiv2 yiv2
+wire metal3 0.5 $xiv2 $yiv2 $xiv2 $ybot
+via2 $xiv2 $ybot
+wire metal2 0.5 $xbus_vdd $ybot $xiv2 $ybot
+via2 $xbus_vdd $ybot
+via1 $xr2 $yr2
+wire metal2 0.4 $xr2 $yr2 $xr2 $ybot
+wire metal3 0.5 $xbus_vdd $ybot $xbus_vdd $ytop
+via2 $xbus_vdd $ytop
+via1 [expr {$x0 - 0.3}] $ytop
+wire metal2 0.5 $xbus_vdd $ytop [expr {$x0 - 0.3}] $ytop
+wire metal3 0.6 $xsv $ysv $xsv $ytop
+via2 $xsv $ytop
+pin vdd metal3 [expr {$xbus_vdd - 0.25}] $ybot [expr {$xbus_vdd + 0.25}] [expr {$ybot + 1.0}]
+
+# remaining pins
+lassign [at x1 fin] xfi yfi
+wire metal4 0.5 $xfi $yfi $xfi [expr {$ybot - 0.5}]
+pin fin metal4 [expr {$xfi - 0.25}] [expr {$ybot - 0.5}] [expr {$xfi + 0.25}] $ybot
+pin i_tail metal3 [expr {$xbus_tail - 0.2}] [expr {$ytail + 0.5}] [expr {$xbus_tail + 0.2}] [expr {$ytail + 1.5}]
+pin q_p metal2 [expr {$xend + 3.0}] [expr {$yq_p - 0.15}] [expr {$xend + 3.5}] [expr {$yq_p + 0.15}]
+pin q_n metal2 [expr {$xend + 3.0}] [expr {$yq_n - 0.15}] [expr {$xend + 3.5}] [expr {$yq_n + 0.15}]
+
+save terdiv_core
+set own {}
+foreach c [cellname list children terdiv_core] {
+  if {[string match sky130_fd_pr__* $c] && ![file exists $c.mag]} { lappend own $c }
+}
+if {[llength $own]} { writeall force {*}$own }
+gds write terdiv_core
+quit -noprompt
