@@ -60,10 +60,20 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 ## Layout
 
-**Stale cell reused, LVS short.** A second run of a latch script loaded the previous run's .mag and drew the new layout on top of it, which shorted q_p, q_n, sd, sh and tail. Each script now deletes its cell's .mag before loading it.
+**Stale cell reused, LVS short.** A second run of a layout script loaded the previous run's .mag and drew the new layout on top of it. In a latch this shorted q_p, q_n, sd, sh and tail, and in the input stage an old wire shorted gin and gref to vss. Each script now deletes its cell's .mag before loading it.
+
+**Cells written that were only read.** The first core script ended with `writeall force`, which saved every loaded cell, so the latch cells' device views were written back on a coarser grid and the latches broke when next loaded from .mag. The core script now saves only its own cell and its own device cells.
 
 **Magic DRC on the generator's finger metal.** A via1 is wider than the 0.23 um metal1 stripes and gate pads (via.5a), the lone bottom gate pads were under the metal1 minimum area (met1.6), and tap contacts lacked 0.08 um of local interconnect overlap (li.5). Each via1 now has its own metal1 landing, the bottom pads are enlarged, and the local interconnect on taps is inset 0.08 um.
 
 **Gate contacts alternate at l = 0.15 um.** The generator puts gate contacts on alternate fingers, top and bottom, so nothing tied all the gates of a piece together. A poly bar across the top of each piece joins the fingers before the gate strap.
 
 **Extracted latch 37 % slower.** With the generator's full metal1 stripes, drain and source metal faced each other along every finger (1.75 fF per four-finger piece), and one transparent latch took 95 ps against 70 ps on the schematic at tt. Metal1 is now kept only at the height of each stripe's own line, with the order of the output lines swapped between paired rows, which brought the output load from 33 to 26 fF and the delay to 92 ps.
+
+**MIM contact strip on the wrong side.** The kit's MIM cell puts its bottom-plate contact strip on its right, and a sideways placement did not move it. The metal4 feed to the top plate of the left capacitor crossed that strip and shorted gref to vss. gref now enters its plate from above.
+
+**Rotated input stage fails LVS.** The input stage placed with a 180 degree rotation gave extra devices and split nets in the extracted netlist, while the same cell unrotated matched. The stage is drawn upside down in its own script instead, with the y of its paint and device centres mirrored.
+
+**DRC on the input stage and shifter.** A high-poly resistor lay 0.32 um from a tap ring (0.48 um rule), a metal3 line within 1.34 um of a MIM capacitor, and an unwired nf=1 gate pad was under the minimum area. The ring and the capacitor were moved and the pad covered.
+
+**i_fixed diode not diode-connected.** The gate and drain wires of the pin diode stopped 1.3 um apart, and LVS reported i_fixed without its gates. The wires now meet.
