@@ -3,7 +3,7 @@ snap internal
 # outline and column places, shared by both latch cells
 set width 20.5
 set centre [expr {$width / 2.0}]
-array set column {ck_p 8.25 sd 9.25 tail 10.25 sh 11.25 ck_n 12.25 q_n 15.75 q_p 18.75}
+array set column {ck_p 8.25 sd 9.25 tail 10.25 sh 11.25 ck_n 12.25 q_n 14.45 q_p 17.25}
 set jumper {0.95 1.95 2.95}
 set lines {}
 
@@ -77,8 +77,8 @@ proc piece {name kind x y w nf args} {
 }
 
 # One row of fingers with a tap strip below it at y0: a dummy at each end, pieces centred on the cell
-# in the order of pattern, source and drain lines across the diffusion, gate lines above it.
-# nets maps each pattern letter to its gate and drain. Returns the top of the gate lines.
+# in the order of pattern, source and drain lines across the diffusion, gate line places above it.
+# nets maps each pattern letter to its gate and drain. Returns the top of the gate line places.
 proc row {tag y0 kind w nf dummy pattern nets source across gates} {
   global centre width
   lassign $::kind($kind) model l pitch base every trim
@@ -112,15 +112,15 @@ proc row {tag y0 kind w nf dummy pattern nets source across gates} {
   }
 
   # The kit calls the even stripes drains, here the sources. Metal1 is kept only at the height of each
-  # stripe's own line, so drain and source metal never face each other and an output line crosses no
-  # metal1 of the other output; that takes about a fifth off the output capacitance.
+  # stripe's own line, 15 % of the stripe, so drain and source metal never face each other and an output
+  # line crosses no metal1 of the other output.
   set cover {}
   set x [expr {$x1 + $dw + $gap}]
   set index 0
   foreach letter $pattern {
     lassign [dict get $nets $letter] gate drain
     if {$trim} {
-      set anchor {+40 40 -40}
+      set anchor {+15 15 -15}
       set cover [list viasrc [lindex $anchor [lsearch $across $drain]] viadrn [lindex $anchor [lsearch $across $source]]]
     }
     piece ${tag}_$index$letter $kind $x $y $w $nf {*}$cover
@@ -135,13 +135,27 @@ proc row {tag y0 kind w nf dummy pattern nets source across gates} {
       rect metal1 [expr {$x + 0.72}] [expr {$pad - 0.115}] [expr {$x + 0.53 + $pitch * ($nf - 1)}] [expr {$pad + 0.115}]
       set k [lsearch -exact $gates $gate]
       set gy [expr {$pad + 0.44 * $k}]
-      if {$k > 0} {
-        rect metal1 [expr {$x + 0.735}] [expr {$pad - 0.115}] [expr {$x + 0.995}] [expr {$gy + 0.16}]
-        via1 [expr {$x + 0.865}] $gy
+      # A gate whose net has a drain line in the same row drops onto it, from the top contacts to the top
+      # line or from a bottom contact to the bottom line, where the piece has no stripe metal of its own.
+      # The hold rows then need no gate lines, which faced the opposite output at 0.14 um.
+      set drop [lsearch -exact $across $gate]
+      if {$drop == 2} {
+        rect metal1 [expr {$x + 0.735}] [expr {$level($gate) - 0.16}] [expr {$x + 0.995}] [expr {$pad + 0.115}]
+        via1 [expr {$x + 0.865}] $level($gate)
+        lappend reach(d,$gate) [expr {$x + 0.865}]
+      } elseif {$drop == 0} {
+        rect metal1 [expr {$x + 0.255}] [expr {$y - 0.03}] [expr {$x + 0.515}] [expr {$level($gate) + 0.16}]
+        via1 [expr {$x + 0.385}] $level($gate)
+        lappend reach(d,$gate) [expr {$x + 0.385}]
       } else {
-        via1 [expr {$x + 0.865}] $gy h
+        if {$k > 0} {
+          rect metal1 [expr {$x + 0.735}] [expr {$pad - 0.115}] [expr {$x + 0.995}] [expr {$gy + 0.16}]
+          via1 [expr {$x + 0.865}] $gy
+        } else {
+          via1 [expr {$x + 0.865}] $gy h
+        }
+        lappend reach(g,$gate) [expr {$x + 0.865}]
       }
-      lappend reach(g,$gate) [expr {$x + 0.865}]
 
       # the bottom contacts alone are below the metal1 minimum area
       for {set j 0} {$j < $nf} {incr j 2} {
@@ -172,7 +186,7 @@ proc row {tag y0 kind w nf dummy pattern nets source across gates} {
     line $net $level($net) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
   }
   foreach net $gates k {0 1 2} {
-    if {$net eq ""} continue
+    if {$net eq "" || ![info exists reach(g,$net)]} continue
     set xs [lsort -real $reach(g,$net)]
     line $net [expr {$pad + 0.44 * $k}] [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
   }
