@@ -77,3 +77,7 @@ Each entry is a failure met while building the divider, with its cause and fix.
 **DRC on the input stage and shifter.** A high-poly resistor lay 0.32 um from a tap ring (0.48 um rule), a metal3 line within 1.34 um of a MIM capacitor, and an unwired nf=1 gate pad was under the minimum area. The ring and the capacitor were moved and the pad covered.
 
 **i_fixed diode not diode-connected.** The gate and drain wires of the pin diode stopped 1.3 um apart, and LVS reported i_fixed without its gates. The wires now meet.
+
+**Hold-row gate lines faced the opposite output.** The cross-coupled gates of each hold row were carried on two metal2 lines 0.14 um apart and 0.225 um from the opposite drain line. They made 4.6 of the 6.2 fF between q_p and q_n and about 3 fF of each output's load to vss. Each hold gate now drops straight onto its own net's drain line in the same row.
+
+**Stripe metal1 taller than needed.** Source and drain metal1 at 40 % of the stripe height faced the neighbouring stripes of the other net over a long edge. At 15 %, still at each stripe's own line height, each output lost about 2 fF and sd 2.3 fF, and one transparent latch went from 92 to 88 ps at tt (70 ps on the schematic).
