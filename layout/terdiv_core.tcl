@@ -225,98 +225,102 @@ wire metal3 0.4 $x $yq_p $x $yd_n
 via2 $x $yd_n
 wire metal2 0.3 $x $yd_n $e $yd_n
 
-# q pair from ff2 over the row, q_p to ff1 and q_n to ff3
-set yover_p [expr {$yrow + 39.0}]
-set yover_n [expr {$yrow + 40.0}]
-set yover_r [expr {$yrow + 41.0}]
+# q pair from ff2 over the row, q_n to ff3 on the lower track and q_p to ff1 on the upper one
+# The tracks are 8.5 um apart, beyond the extractor's coupling halo, because the pair is differential
+# and every fF between q_p and q_n loads the slave of ff2 twice.
+set yover_n [expr {$yrow + 39.5}]
+set yover_p [expr {$yrow + 48.0}]
+set yover_r [expr {$yrow + 56.5}]
 set g [expr {$xend - 0.5}]
-set xqp [expr {$xend + 1.0}]
-set xqn [expr {$xend + 2.0}]
-foreach {yq x yo} [list $yq_p $xqp $yover_p $yq_n $xqn $yover_n] {
-  wire metal2 0.3 $g $yq [expr {$xend + 3.5}] $yq
+set xqn [expr {$xend + 1.0}]
+set xqp [expr {$xend + 4.5}]
+foreach {yq x yo} [list $yq_n $xqn $yover_n $yq_p $xqp $yover_p] {
+  wire metal2 0.3 $g $yq [expr {max($x + 0.2, $xend + 3.5)}] $yq
   via2 $x $yq
-  wire metal3 0.4 $x $yq $x $yo
+  wire metal3 0.3 $x $yq $x $yo
   via3 $x $yo
 }
 set xa1 [expr {$lx(xm1) - 1.5}]
 set xa3 [expr {$x0 - 1.5}]
-wire metal4 0.4 $xqp $yover_p $xa1 $yover_p
-wire metal4 0.4 $xqn $yover_n $xa3 $yover_n
+wire metal4 0.3 $xqp $yover_p $xa1 $yover_p
+wire metal4 0.3 $xqn $yover_n $xa3 $yover_n
 foreach {x yo e} [list $xa1 $yover_p [expr {$lx(xm1) + 0.5}] $xa3 $yover_n [expr {$x0 + 0.5}]] {
   via3 $x $yo
-  wire metal3 0.4 $x $yo $x $yd_p
+  wire metal3 0.3 $x $yo $x $yd_p
   via2 $x $yd_p
   wire metal2 0.3 $x $yd_p $e $yd_p
 }
 
-# clock tree, clk_n runs beside clk_p offset by dx dy
-set dx -0.8
-set dy -1.0
-proc pair {width args} {
-  global dx dy
-  set n {}
-  foreach {x y} $args { lappend n [expr {$x + $dx}] [expr {$y + $dy}] }
-  tree $width $args
-  tree $width $n
-}
-# horizontal runs on metal4, vertical on metal3, a via at every corner
-proc tree {width points} {
-  foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-    if {$x2 eq ""} break
-    if {$y1 == $y2} {
-      wire metal4 $width $x1 $y1 $x2 $y2
-    } else {
-      wire metal3 $width $x1 $y1 $x2 $y2
-    }
-  }
-  foreach {x y} [lrange $points 2 end-2] { via3 $x $y }
-}
-
-set yc [expr {$yrow - 3.0}]
-set yb [expr {$yrow - 6.0}]
-set yu [expr {$yrow - 9.0}]
-set ya [expr {$yrow - 12.0}]
+# input stage below the row, centred under ff1, its clock outputs at its upper edge
 foreach ff {3 1 2} {
-  set m $lx(xm$ff)
-  set s $lx(xs$ff)
-  set xf($ff) [expr {($m + $s + 20.5) / 2.0}]
+  set xf($ff) [expr {$lx(xm$ff) + 22.0}]
 }
-set xr [expr {$xf(1) + 0.4}]
-pair 0.4 $xr $ya [expr {$xf(3) + 0.4}] $ya [expr {$xf(3) + 0.4}] $yc
-pair 0.4 $xr $ya [expr {$xf(2) + 0.4}] $ya [expr {$xf(2) + 0.4}] $yc
-# the middle flip-flop takes the same length through a detour of one latch pitch each way
-pair 0.4 $xr $ya $xr $yu [expr {$xr + $pitch}] $yu [expr {$xr + $pitch}] $yb $xr $yb $xr $yc
-via3 $xr $ya
-via3 [expr {$xr + $dx}] [expr {$ya + $dy}]
-
-# second level and drops; a slave takes clk_n on its ck_p pin
-foreach ff {3 1 2} {
-  set cm [expr {$lx(xm$ff) + 10.25}]
-  set cs [expr {$lx(xs$ff) + 10.25}]
-  set xp [expr {$xf($ff) + 0.4}]
-  set xn [expr {$xf($ff) - 0.4}]
-  set ycn [expr {$yc - 1.0}]
-  wire metal4 0.4 [expr {$cm - 2.0}] $yc [expr {$cs + 2.0}] $yc
-  wire metal4 0.4 [expr {$cm + 2.0}] $ycn [expr {$cs - 2.0}] $ycn
-  via3 $xp $yc
-  via3 $xn $ycn
-  foreach {x y} [list [expr {$cm - 2.0}] $yc [expr {$cs + 2.0}] $yc [expr {$cm + 2.0}] $ycn [expr {$cs - 2.0}] $ycn] {
-    via3 $x $y
-    wire metal3 0.34 $x $y $x [expr {$yrow + 0.4}]
-  }
-}
-
-# input stage below the tree, its clock outputs at its upper edge
 cell terdiv_input x1 0 0
 lassign [at x1 clk_p] xcp ycp
 select cell x1
-move e [expr {round(($xr - $xcp) * 200)}]i
+move e [expr {round(($xf(1) + 1.6 - $xcp) * 200)}]i
 select clear
 lassign [at x1 clk_p] xcp ycp
 lassign [at x1 clk_n] xcn ycn
-wire metal3 0.4 $xcp $ycp $xr $ya
-set yj [expr {$ycn + 1.5}]
-tree 0.4 [list $xcn $ycn $xcn $yj [expr {$xr + $dx}] $yj [expr {$xr + $dx}] [expr {$ya + $dy}]]
+
+# clock trees
+# Each clock net has its own tree, clk_p's 1.5 um under the row and clk_n's 5 um below it, so the
+# pair couples only where the drops of clk_n cross clk_p. Every run of a tree is on metal4, and only
+# the drops of clk_n and the two roots, which cross the other tree, are on metal3.
+proc span {args} { wire metal4 0.3 {*}$args }
+
+# one tree from its root at x t: level one joins the flip-flop centres, level two the latch pins
+# of each flip-flop, and the path to the middle flip-flop is folded to the length of the outer ones
+proc clocktree {t y1 y2 dir master slave cross} {
+  global xf lx yrow
+  set left [expr {$t - $xf(3)}]
+  set right [expr {$xf(2) - $t}]
+  set most [expr {max($left, $right)}]
+  set jog [expr {abs($left - $right) / 2.0}]
+  set xa [expr {$left < $right ? $xf(3) - $jog : $xf(3)}]
+  set xb [expr {$right < $left ? $xf(2) + $jog : $xf(2)}]
+  span $xa $y1 $xb $y1
+  set yj [expr {$y1 + 1.4}]
+  foreach x [list $xf(3) $xf(2)] end [list $xa $xb] {
+    span $end $y1 $end $yj $x $yj $x $y2
+  }
+
+  set fold [expr {($most - $dir * ($t - $xf(1))) / 2.0}]
+  set xm [expr {$t + $dir * $fold}]
+  set ya [expr {$y1 + 0.8}]
+  set yb [expr {$y1 + 1.6}]
+  span $t $y1 $t $ya $xm $ya $xm $yb $xf(1) $yb $xf(1) $y2
+
+  foreach ff {3 1 2} {
+    set a [expr {$lx(xm$ff) + $master}]
+    set b [expr {$lx(xs$ff) + $slave}]
+    span $a $y2 $b $y2
+    foreach x [list $a $b] {
+      if {$cross} {
+        via3 $x $y2
+        wire metal3 0.3 $x $y2 $x [expr {$yrow + 0.4}]
+      } else {
+        span $x $y2 $x [expr {$yrow - 0.5}]
+        via3 $x [expr {$yrow - 0.5}]
+        wire metal3 0.34 $x [expr {$yrow - 0.5}] $x [expr {$yrow + 0.4}]
+      }
+    }
+  }
+  return [expr {$most + $y2 - $y1}]
+}
+
+# masters take clk_p on ck_p and slaves clk_n on ck_p
+set y2p [expr {$yrow - 1.5}]
+set y1p [expr {$y2p - 2.8}]
+set y2n [expr {$y1p - 5.0}]
+set y1n [expr {$y2n - 2.8}]
+set lengthp [clocktree $xcp $y1p $y2p 1 8.25 12.25 0]
+set lengthn [clocktree $xcn $y1n $y2n -1 12.25 8.25 1]
+puts "clock tree root to flip-flop centre: clk_p $lengthp um, clk_n $lengthn um"
+wire metal3 0.3 $xcp $ycp $xcp $y1p
+via3 $xcp $y1p
+wire metal3 0.3 $xcn $ycn $xcn $y1n
+via3 $xcn $y1n
 
 # mc shifter at the left, outputs toward the nor inputs of ff3
 set xbus_vdd 0.5
@@ -334,7 +338,7 @@ wire metal3 0.5 $xmn $ymn $xmn $yd_n
 via2 $xmn $yd_n
 wire metal2 0.3 $xmn $yd_n $e $yd_n
 set xv3 [expr {$x0 - 0.4}]
-set ytop_core [expr {$yrow + 43.0}]
+set ytop_core [expr {$yrow + 59.0}]
 wire metal3 0.5 $xsr $ysr $xsr $yover_r
 via3 $xsr $yover_r
 wire metal3 0.5 $xmc $ymc $xmc $ytop_core

@@ -219,9 +219,12 @@ foreach name {ina ira irb inb} {
 }
 set xl [expr {$xc - 9.5}]
 set xr [expr {$xc + 9.5}]
-foreach y [list $ygin_t $ygref_t $ygin_b $ygref_b] {
-  wire metal2 0.4 $xl $y $xr $y
-}
+
+# each rail stops at its last device, so gin and gref run side by side only over the middle of the pair
+set xgin [expr {[gx ina 1] - 0.2}]
+set xgref [expr {[gx irb 2] + 0.2}]
+foreach y [list $ygin_t $ygin_b] { wire metal2 0.4 $xgin $y $xr $y }
+foreach y [list $ygref_t $ygref_b] { wire metal2 0.4 $xl $y $xgref $y }
 
 # drains and sources
 set yclkn [expr {$yp + 1.2}]
@@ -302,10 +305,11 @@ foreach {x xg yb yt} [list $xr $xg1 $ygin_b $ygin_t $xl $xg2 $ygref_b $ygref_t] 
   via12 $xg $yg1
 }
 
-# gref enters its plate from above, because the bottom plate contact lies on the pair side
+# gin joins the bottom plate of cc on metal3, so fin sees only its top plate
 lassign $dev(cc,box) cx1 cy1 cx2 cy2
-via3 $xr 36.0
-wire metal4 1.0 $xr 36.0 [expr {$cx1 + 1.5}] 36.0
+wire metal3 0.5 $xr 36.0 [expr {$cx1 + 0.5}] 36.0
+
+# gref enters its plate from above, because the bottom plate contact lies on the pair side
 lassign $dev(cb,box) bx1 by1 bx2 by2
 set xplate [expr {($bx1 + $bx2) / 2.0 - 1.0}]
 via3 $xl [expr {$yg2 - 0.5}]
@@ -386,9 +390,9 @@ pin clk_n metal3 [expr {$xn - 0.25}] 0 [expr {$xn + 0.25}] 0.5
 pin clk_p metal3 [expr {$xp - 0.25}] 0 [expr {$xp + 0.25}] 0.5
 pin nbf metal2 3.0 [expr {$ynbf - 0.2}] 3.5 [expr {$ynbf + 0.2}]
 pin vdd metal3 [expr {$x6 - 1.0}] [expr {$yvdd - 0.3}] [expr {$x6 + 1.0}] [expr {$yvdd + 0.3}]
-lassign $dev(cc,box) cx1 cy1 cx2 cy2
-wire metal4 0.48 [expr {$cx2 - 0.26}] [expr {$cy2 - 1.0}] [expr {$cx2 - 0.26}] $yvdd
-pin fin metal4 [expr {$cx2 - 0.5}] [expr {$yvdd - 0.5}] [expr {$cx2 - 0.02}] $yvdd
+set xfin [expr {$cx2 - 3.0}]
+wire metal4 0.5 $xfin [expr {$cy2 - 1.0}] $xfin $yvdd
+pin fin metal4 [expr {$xfin - 0.25}] [expr {$yvdd - 0.5}] [expr {$xfin + 0.25}] $yvdd
 
 save terdiv_input
 writeall force

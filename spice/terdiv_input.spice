@@ -3,7 +3,7 @@
 .subckt terdiv_input vdd vss fin nbf clk_p clk_n
 
 * coupling and bypass
-xcc gin fin sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 800 fF, 0.9 of fin at the gate
+xcc fin gin sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 800 fF, 0.9 of fin at the gate; fin on the top plate, so the bottom plate load sits on gin
 xcb gref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, ac ground for the reference gate
 
 * gate bias
