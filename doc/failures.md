@@ -81,3 +81,11 @@ Each entry is a failure met while building the divider, with its cause and fix.
 **Hold-row gate lines faced the opposite output.** The cross-coupled gates of each hold row were carried on two metal2 lines 0.14 um apart and 0.225 um from the opposite drain line. They made 4.6 of the 6.2 fF between q_p and q_n and about 3 fF of each output's load to vss. Each hold gate now drops straight onto its own net's drain line in the same row.
 
 **Stripe metal1 taller than needed.** Source and drain metal1 at 40 % of the stripe height faced the neighbouring stripes of the other net over a long edge. At 15 %, still at each stripe's own line height, each output lost about 2 fF and sd 2.3 fF, and one transparent latch went from 92 to 88 ps at tt (70 ps on the schematic).
+
+**Clock pair coupling.** The first clock tree ran clk_n 0.8 um beside clk_p to all six latches, which put 28.5 fF between them, counted twice by a differential clock, and the loaded input stage gain on the extracted core fell to 2.4 at tt. Each clock now has its own balanced tree on metal4, 5 um apart, with 8.3 fF left between them, most of it inside the cells.
+
+**q_n port left open.** A shortened q_n stub stopped short of its pin, and LVS reported port q_n without FF2's output. Each stub now runs at least to its pin.
+
+**Less clock load raised the input capacitance.** With 20 fF of clock coupling removed, the input stage gain at 2.45 GHz rose and the Miller capacitance at gin with it, so cin at ss_cold went from 61.8 to 63.6 fF. Shorter gin and gref rails brought it to 61.6 fF.
+
+**fin on the top plate hardly lowers cin.** The 800 fF coupling capacitor is much larger than the load on gin, so the bottom plate's 11 fF reaches fin at about 0.9 of its value whichever plate fin is on.
