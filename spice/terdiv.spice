@@ -1,7 +1,7 @@
 * terdiv top level: core, converter, counter and tail DAC
 
 .subckt terdiv vdd vss fin iref code0 code1 code2 code3 sel0 sel1 sel2 sel3 hold4 fout div32
-xdac vdd vss iref code0 code1 code2 code3 i_tail i_fixed i_conv terdiv_dac
+xdac vdd vss iref code0 code1 code2 code3 hold4 i_tail i_fixed i_conv terdiv_dac
 xcore vdd vss fin i_tail i_fixed mc q_p q_n terdiv_core
 xconv vdd vss q_p q_n i_conv pclk terdiv_cml2cmos
 xcount vdd vss pclk sel0 sel1 sel2 sel3 hold4 mc div32 fout terdiv_counter

@@ -1,5 +1,6 @@
 * bench calibration: lowest code that divides 2.7 GHz by 4 at 200 mV, plus one
-* needs: the deck params code, freq, amp and held; sets code_cal
+* needs: the deck params code, freq, amp, held and derated; sets code_cal
+* the search runs derated, as the calibration logic does with hold4 high, and the deck is left released
 set lo = 0
 set hi = 15
 set freq = 2.7e9
@@ -12,6 +13,7 @@ while search_step lt 4
   alterparam freq = $freq
   alterparam amp = 0.2
   alterparam held = 1
+  alterparam derated = 1
   reset
   .include transient.ctl
   .include divides.ctl
@@ -32,3 +34,4 @@ if code_cal_v gt 15
 end
 set code_cal = "$&code_cal_v"
 echo "calibrated_code = $code_cal"
+alterparam derated = 0

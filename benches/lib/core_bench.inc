@@ -1,9 +1,11 @@
-* core, converter and tail DAC; held = 1 holds mc low
+* core, converter and tail DAC; held = 1 holds mc low, derated = 1 raises the DAC's hold4
 .include sources.inc
 vmc mc_drive 0 {vdd*(1 - held)}
 rmc mc_drive mc 1k
+vderate derate_drive 0 {vdd*derated}
+rderate derate_drive hold4 1k
 
-xdac vdd 0 iref code0 code1 code2 code3 i_tail i_fixed i_conv terdiv_dac
+xdac vdd 0 iref code0 code1 code2 code3 hold4 i_tail i_fixed i_conv terdiv_dac
 xcore vdd 0 fin i_tail i_fixed mc q_p q_n terdiv_core
 xconv vdd 0 q_p q_n i_conv pclk terdiv_cml2cmos
 

@@ -1,5 +1,5 @@
 * supply, input behind 100 ohm, reference current and code
-.param code=7 freq=2.7e9 amp=0.2 held=1
+.param code=7 freq=2.7e9 amp=0.2 held=1 derated=0
 
 vdd vdd 0 {vdd}
 vs src 0 sin(0 {amp} {freq})

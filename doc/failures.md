@@ -22,6 +22,14 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 ## DAC
 
+**A blended unit current cannot rise fast enough.** A Widlar share blended with a share mirrored from iref can never rise faster than the Widlar stage itself, and that stage rose at most 1.33 times from -40 to 125 C over every geometry tried, while res_high_po itself rises about 9 % over the range. The unit current is now twice a rising Widlar current less a nearly flat lvt Widlar current, which gives 1.56 to 1.60 at every resistor corner.
+
+**Derate switch without compliance.** A single w=2 NMOS switching the derate unit into i_tail, whose node sits near 0.8 V at ss, -40 C and 1.62 V, cut code 15 from 76.5 to 74.4 uA, a 20 % step error. An 8 um transmission gate now passes the unit, and a small diode holds the idle unit near the i_tail level.
+
+**Slow tail after release, a simulator artifact.** With trapezoidal integration i_tail showed a 1.4 % tail lasting over 100 ns after hold4 fell, with unbalanced drain and source currents in the pass device. With gear and reltol=1e-4 it settles within 1 ns. No bench releases the derate inside a transient.
+
+**Widlar device short of drain voltage.** With an 80 um cascode the rising Widlar device had only 96 mV across it at ss, -40 C. A 160 um cascode gives 117 mV.
+
 **No headroom with pfet_01v8 mirrors.** Its threshold is near 1 V in these models, so the source-gate voltage was 1.15 to 1.3 V at 6 to 12.5 uA. The summing node fell to 0.37 V at ss_cold, the NMOS cascodes went into triode and i_tail ran 3 % low. Every PMOS of the DAC is now pfet_01v8_lvt.
 
 **NMOS cascode bias too high.** A separate cascode bias diode sat at 1.25 V and drove the branch cascodes into triode, and a plain diode reference against cascoded branches left 0.45 V between the mirror drains. Every sink is now a self-cascode with the reference built the same way, and the bottom drains match within 1 mV.
