@@ -191,12 +191,12 @@ foreach y [list [expr {$yt1 - 1.0}] [expr {$yt2 + 1.0}]] {
 # input pair, abba with a dummy at each end
 set yp 21.4
 set ipitch 2.81
-mos dl nfet_01v8_lvt [expr {$xc - 1.5 * $ipitch - 2.07}] $yp 4 0.15 1
-mos ina nfet_01v8_lvt [expr {$xc - 1.5 * $ipitch}] $yp 4 0.15 4
-mos ira nfet_01v8_lvt [expr {$xc - 0.5 * $ipitch}] $yp 4 0.15 4
-mos irb nfet_01v8_lvt [expr {$xc + 0.5 * $ipitch}] $yp 4 0.15 4
-mos inb nfet_01v8_lvt [expr {$xc + 1.5 * $ipitch}] $yp 4 0.15 4
-mos dr nfet_01v8_lvt [expr {$xc + 1.5 * $ipitch + 2.07}] $yp 4 0.15 1
+mos dl nfet_01v8_lvt [expr {$xc - 1.5 * $ipitch - 2.07}] $yp 3.25 0.15 1
+mos ina nfet_01v8_lvt [expr {$xc - 1.5 * $ipitch}] $yp 3.25 0.15 4
+mos ira nfet_01v8_lvt [expr {$xc - 0.5 * $ipitch}] $yp 3.25 0.15 4
+mos irb nfet_01v8_lvt [expr {$xc + 0.5 * $ipitch}] $yp 3.25 0.15 4
+mos inb nfet_01v8_lvt [expr {$xc + 1.5 * $ipitch}] $yp 3.25 0.15 4
+mos dr nfet_01v8_lvt [expr {$xc + 1.5 * $ipitch + 2.07}] $yp 3.25 0.15 1
 
 set ygin_t [expr {$yp + 3.0}]
 set ygref_t [expr {$yp + 3.7}]
@@ -246,9 +246,9 @@ foreach {name out} [list dl [expr {$xc - 8.0}] dr [expr {$xc + 8.0}]] {
   set x0 [sx $name 0]
   set x1 [sx $name 1]
   wire metal1 0.3 $out $yp $x0 $yp $x1 $yp
-  set gtop [expr {$yp + 2.0 + 0.295}]
-  wire metal1 0.3 $out $gtop [gx $name 0] $gtop
-  wire metal1 0.3 $out [expr {$yp - 2.295}] [gx $name 0] [expr {$yp - 2.295}]
+  set half [expr {$::dev($name,w) / 2.0 + 0.295}]
+  wire metal1 0.3 $out [expr {$yp + $half}] [gx $name 0] [expr {$yp + $half}]
+  wire metal1 0.3 $out [expr {$yp - $half}] [gx $name 0] [expr {$yp - $half}]
 }
 
 # loads and common-mode resistor

@@ -132,7 +132,9 @@ proc row {tag y0 kind w nf dummy pattern nets source across gates} {
       lappend reach(g,$gate) $x [expr {$x + $pw}]
     } else {
       rect poly [expr {$x + 0.31}] [expr {$pad - 0.165}] [expr {$x + 0.46 + $pitch * ($nf - 1)}] [expr {$pad + 0.165}]
-      rect metal1 [expr {$x + 0.72}] [expr {$pad - 0.115}] [expr {$x + 0.53 + $pitch * ($nf - 1)}] [expr {$pad + 0.115}]
+      # a two-finger piece's strap is widened to the metal1 minimum area
+      set strap [expr {max($x + 0.53 + $pitch * ($nf - 1), $x + 1.1)}]
+      rect metal1 [expr {$x + 0.72}] [expr {$pad - 0.115}] $strap [expr {$pad + 0.115}]
       set k [lsearch -exact $gates $gate]
       set gy [expr {$pad + 0.44 * $k}]
       # A gate whose net has a drain line in the same row drops onto it, from the top contacts to the top
@@ -215,12 +217,12 @@ proc latch {cell in1 in2 nets places pins ports} {
   # xhp (A) and xhn (B), crossed over two rows; the outputs swap places between the rows,
   # so each sees the same neighbours
   set hold {A {q_p q_n} B {q_n q_p}}
-  set top [row hold2 [expr {$top + 0.3}] lvt [finger 32 16] 4 2 {B A A B} $hold sh {q_p sh q_n} {q_p q_n}]
-  set top [row hold1 [expr {$top + 0.3}] lvt [finger 32 16] 4 2 {A B B A} $hold sh {q_n sh q_p} {q_p q_n}]
+  set top [row hold2 [expr {$top + 0.3}] lvt [finger 16 8] 2 2 {B A A B} $hold sh {q_p sh q_n} {q_p q_n}]
+  set top [row hold1 [expr {$top + 0.3}] lvt [finger 16 8] 2 2 {A B B A} $hold sh {q_n sh q_p} {q_p q_n}]
 
-  # input devices, each 40/16 like xdp
-  set top [row in2 [expr {$top + 0.3}] lvt [finger 40 16] 4 2 $in2 $nets sd {q_p sd q_n} $places]
-  set top [row in1 [expr {$top + 0.3}] lvt [finger 40 16] 4 2 $in1 $nets sd {q_n sd q_p} $places]
+  # input devices, each 20/8 like xdp
+  set top [row in2 [expr {$top + 0.3}] lvt [finger 20 8] 2 2 $in2 $nets sd {q_p sd q_n} $places]
+  set top [row in1 [expr {$top + 0.3}] lvt [finger 20 8] 2 2 $in1 $nets sd {q_n sd q_p} $places]
 
   # tap ring closed at the top and down both sides
   set ring [expr {$top + 0.3}]

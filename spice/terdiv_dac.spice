@@ -67,8 +67,9 @@ xbit1 vdd vss nunit code1 code1_b sum terdiv_dac_sink units=2
 xbit2 vdd vss nunit code2 code2_b sum terdiv_dac_sink units=4
 xbit3 vdd vss nunit code3 code3_b sum terdiv_dac_sink units=8
 
-* tail mirror 5:6, one output unit switched off while hold4 is high
-xtail_ref vdd sum vcasp sum terdiv_dac_source units=5
+* tail mirror 6:6, one output unit switched off while hold4 is high
+* 6:6 rather than 5:6 puts the drawn core's calibrated code near the middle of the range
+xtail_ref vdd sum vcasp sum terdiv_dac_source units=6
 xtail vdd sum vcasp i_tail terdiv_dac_source units=5
 xderate vdd sum vcasp derate terdiv_dac_source units=1
 xpass_n derate hold4_b i_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ transmission gate, i_tail sits near 0.8 V at ss and -40 C

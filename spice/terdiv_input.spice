@@ -11,8 +11,8 @@ xrb1 vb gin vss sky130_fd_pr__res_high_po w=0.69 l=25 $ 12 kohm, input resistanc
 xrb2 vb gref vss sky130_fd_pr__res_high_po w=0.69 l=25
 
 * pair and loads
-xin clk_n gin src vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ gain against input capacitance
-xir clk_p gref src vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xin clk_n gin src vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.15 nf=8 ad=3.77 as=4.7125 pd=29.12 ps=36.4 $ gain against input capacitance, which the drawn gin node raised by 16 fF
+xir clk_p gref src vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.15 nf=8 ad=3.77 as=4.7125 pd=29.12 ps=36.4
 xrd1 cm clk_n vss sky130_fd_pr__res_high_po w=1.41 l=1.8 $ 690 ohm
 xrd2 cm clk_p vss sky130_fd_pr__res_high_po w=1.41 l=1.8
 xrcm vdd cm vss sky130_fd_pr__res_high_po w=5.73 l=1 $ 130 ohm, with the loads 0.55 V below vdd

@@ -5,11 +5,11 @@
 xrp vdd q_p vss sky130_fd_pr__res_high_po w=1.41 l=2.1 $ 760 ohm, 0.38 V swing at 0.5 mA
 xrn vdd q_n vss sky130_fd_pr__res_high_po w=1.41 l=2.1
 
-xdp q_n d_p sd vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22 $ wide for gm/id, track gain above 2 at 0.19 mA
-xdn q_p d_n sd vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+xdp q_n d_p sd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ half the first cut's width, whose own load capped the extracted latch below 2.7 GHz at ss_hot
+xdn q_p d_n sd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
 
-xhp q_n q_p sh vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ loop gain above 1 at 0.19 mA
-xhn q_p q_n sh vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xhp q_n q_p sh vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ loop gain above 1, with gate load kept off the outputs
+xhn q_p q_n sh vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 xcp sd ck_p tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 $ low vgs keeps tail vds at 1.62 V
 xcn sh ck_n tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
@@ -24,12 +24,12 @@ xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=
 xrp vdd q_p vss sky130_fd_pr__res_high_po w=1.41 l=2.1 $ equal to the replica load
 xrn vdd q_n vss sky130_fd_pr__res_high_po w=1.41 l=2.1
 
-xda q_p a sd vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22 $ parallel or inputs
-xdb q_p b sd vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
-xdr q_n vref sd vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22 $ reference at half swing
+xda q_p a sd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ parallel or inputs
+xdb q_p b sd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xdr q_n vref sd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ reference at half swing
 
-xhp q_n q_p sh vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xhn q_p q_n sh vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xhp q_n q_p sh vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xhn q_p q_n sh vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 xcp sd ck_p tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
 xcn sh ck_n tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
