@@ -1,7 +1,7 @@
 CONFIG := signoff/terdiv.toml
 CORNER := tt
 
-.PHONY: sim test logic-check signoff bench crossings mismatch100 layout clean
+.PHONY: sim test logic-check signoff bench crossings mismatch100 layout layout-picture clean
 
 # division ratio of the whole divider at one corner
 sim:
@@ -42,6 +42,10 @@ layout:
 	rm -f build/layout/terdiv_core.gds
 	for cell in $(LAYOUT_CELLS); do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || exit 1; done
 	test -s build/layout/terdiv_core.gds
+
+# picture of the core layout for the documents, outside CI
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/terdiv_core.gds doc/terdiv_core_layout.png
 
 clean:
 	rm -rf build
