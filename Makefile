@@ -22,13 +22,14 @@ signoff:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# each block's shortest bench at the crossings of the ranges, outside CI
+# each block's shortest bench at the crossings of the ranges, outside CI; a missed row
+# does not stop the other runs
 CROSSINGS := ss_cold_high,ff_hot_low,ff_hot_high,ss_hot_lowrc,ss_cold_lowrc,ff_cold_highrc,ff_hot_highrc
 DRIFT_CROSSINGS := tt_highrc,tt_lowrc,ss_hot_lowrc,ff_cold_highrc
 crossings:
-	signoff sim benches/crossings.toml sensitivity bias --corner $(CROSSINGS) -j 8 --out build/crossings/blocks
-	signoff sim benches/crossings.toml divider --at select=15 --corner $(CROSSINGS) -j 8 --out build/crossings/divider
-	signoff sim benches/crossings.toml drift --corner $(DRIFT_CROSSINGS) -j 8 --out build/crossings/drift
+	-signoff sim benches/crossings.toml sensitivity bias --corner $(CROSSINGS) -j 8 --out build/crossings/blocks
+	-signoff sim benches/crossings.toml divider --at select=15 --corner $(CROSSINGS) -j 8 --out build/crossings/divider
+	-signoff sim benches/crossings.toml drift --corner $(DRIFT_CROSSINGS) -j 8 --out build/crossings/drift
 
 # 100 fixed-seed mismatch samples at ss_hot, outside CI
 mismatch100:

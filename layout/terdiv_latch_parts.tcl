@@ -217,8 +217,8 @@ proc latch {cell in1 in2 nets places pins ports} {
   # xhp (A) and xhn (B), crossed over two rows; the outputs swap places between the rows,
   # so each sees the same neighbours
   set hold {A {q_p q_n} B {q_n q_p}}
-  set top [row hold2 [expr {$top + 0.3}] lvt [finger 16 8] 2 2 {B A A B} $hold sh {q_p sh q_n} {q_p q_n}]
-  set top [row hold1 [expr {$top + 0.3}] lvt [finger 16 8] 2 2 {A B B A} $hold sh {q_n sh q_p} {q_p q_n}]
+  set top [row hold2 [expr {$top + 0.3}] lvt [finger 24 12] 3 2 {B A A B} $hold sh {q_p sh q_n} {q_p q_n}]
+  set top [row hold1 [expr {$top + 0.3}] lvt [finger 24 12] 3 2 {A B B A} $hold sh {q_n sh q_p} {q_p q_n}]
 
   # input devices, each 20/8 like xdp
   set top [row in2 [expr {$top + 0.3}] lvt [finger 20 8] 2 2 $in2 $nets sd {q_p sd q_n} $places]

@@ -18,6 +18,8 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **Drawn prescaler too slow at ss_hot.** On the first extraction of the core the calibrated code rose from 5 to 12 at tt and from 3 to 14 at ss_cold, and at ss_hot the core divided 2.7 GHz at no code, nor at any ideal tail current up to 160 uA. The clock reached the latches at 0.75 to 0.9 V peak to peak, so the input stage was not the limit. Three attempts were made. Spreading the clock pair and the q pair in the core's routing took one code off at tt and left ss_hot failing. Loads of 577 ohm with a quarter more current (tried on the extracted netlist) brought tt to code 5 but ss_hot still stopped between 2.3 and 2.5 GHz, because the larger current only squeezed the tail at 1.62 V. The latch devices were then halved (inputs 20/8, hold pair 16/8), since their own drain and gate capacitance was most of each output's load. The core then divided 3.1 GHz at ss_hot at codes 5 to 15 on the schematic with the extracted wire loads added, and the extracted core calibrates at codes 2 to 4.
 
+**Race-through at 125 C with low resistance.** With the half-width latches (hold pair 16/8) the crossings at 125 C with low passives (ss and ff) and ff at 125 C missed the specification's 110 mV sensitivity limit at 2.45 GHz (126 to 141 mV). Below that amplitude the loop divided by 3, because a weak clock leaves the hold pair too little current to hold against the tracking pair. On the schematic with the extracted wire loads, a hold pair of 24/12 gave 92.5 mV at ss with low passives at the cost of three codes at ss_hot, and one of 32/16 gave 62.5 mV but moved ss_hot to code 13. The hold pair is now 24/12.
+
 **Input capacitance over the limit on the drawn core.** The drawn gin node carries about 16 fF more than the schematic (the coupling capacitor's bottom plate and the gate rails), and cin at ss_cold came to 61.7 fF against the specification's 60 fF. A smaller coupling capacitor (600 fF) gained only 0.6 fF on the schematic, because the load on gin reaches fin almost whole through the 800 fF. The input pair went from w=32 to w=26, which lowers the gate and Miller capacitance at some cost in gain.
 
 **MC input too close to vref.** The first shifter drove mc_n through four latch loads in series from a quarter of a latch tail. Kickback from FF3's input devices then moved mc_n by about 80 mV, and while dividing by 5 at tt its level came within 18 mV of vref. One latch load with one latch tail gave 45 mV, and half a load with two tails 43 mV, because vref is kicked as well and the mean margin stayed at half a swing. One load with two tails pulls mc_n 1.5 swings below vref, which left 57 mV at ff_cold on the other level (mc_n at vdd, only half a swing above vref). A 100 fF MIM capacitor on mc_n cut its kickback from 35 to 15 mV there, for 78 mV at ff_cold and 100 mV at tt on the schematic.
