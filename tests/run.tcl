@@ -105,6 +105,13 @@ foreach {name by4 by5 expected} {by4_worse 0.08 0.05 80 by5_worse 0.05 0.09 90 e
     expect "worst amplitude $name" {[llength $got] == 1 && abs($got - $expected) < 1e-6} "(got '$got')"
 }
 
+# smaller of the two mc margins, in both orders and below zero
+foreach {name high low expected} {high_smaller 0.07 0.12 70 low_smaller 0.2 0.065 65 negative -0.01 0.1 -10} {
+    set log [run_fragment margin_$name probe {4 2} $t_in [list "set margin_high = $high" "set margin_low = $low"] margin_worst.ctl {}]
+    set got [deck::values $log mc_margin_mv]
+    expect "mc margin $name" {[llength $got] == 1 && abs($got - $expected) < 1e-6} "(got '$got')"
+}
+
 # one mismatch draw across transients: a moved draw is flagged, a fixed one is not
 set fragment [file join $root benches lib sample_device.ctl]
 foreach {name first second expected} {fixed_draw 0.0123 0.0123 0 moved_draw 0.0123 0.0124 1} {

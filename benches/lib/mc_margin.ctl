@@ -24,11 +24,5 @@ meas tran mc_low_margin min mc_above from=$t_start to=$&t_stop_v
 set margin_low = "$&mc_low_margin"
 destroy all
 
-let margin_high_mv = 1000*$margin_high
-let margin_low_mv = 1000*$margin_low
-let mc_margin_mv = margin_high_mv
-if margin_low_mv lt margin_high_mv
-  let mc_margin_mv = margin_low_mv
-end
-print margin_high_mv margin_low_mv mc_margin_mv
+.include margin_worst.ctl
 save v(vdd) v(pclk)
