@@ -1,7 +1,7 @@
 CONFIG := signoff/terdiv.toml
 CORNER := tt
 
-.PHONY: sim test logic-check signoff bench crossings mismatch100 layout layout-picture clean
+.PHONY: sim test logic-check signoff bench crossings window mismatch100 layout layout-picture clean
 
 # division ratio of the whole divider at one corner
 sim:
@@ -30,6 +30,10 @@ crossings:
 	-signoff sim benches/crossings.toml sensitivity bias --corner $(CROSSINGS) -j 8 --out build/crossings/blocks
 	-signoff sim benches/crossings.toml divider --at select=15 --corner $(CROSSINGS) -j 8 --out build/crossings/divider
 	-signoff sim benches/crossings.toml drift --corner $(DRIFT_CROSSINGS) -j 8 --out build/crossings/drift
+
+# least tail current at the four ends of the range at each process, outside CI
+window:
+	signoff sim benches/crossings.toml need --corner tt,ss_hot,ff_cold -j 3 --out build/window
 
 # 100 fixed-seed mismatch samples at ss_hot, outside CI
 mismatch100:
