@@ -19,7 +19,29 @@ iref ---->| tail-current DAC              |<-------------------| calibration log
 
 ## Results
 
-@RESULTS@
+Every figure below is from the `signoff run signoff/terdiv.toml` of .ci/run on a clean clone of this design, read from build/signoff/terdiv/spec/values.csv: the core (input stage, prescaler, MC shifter) is its extracted layout (Magic, capacitance only), and the DAC, converter and counter are their SPICE netlists with estimated wire loads. Rows are the specification's, with the calibrated code of each corner. signoff prints these rows as met on the schematic because three of the four cells are schematics; the core netlist in every run (cells.spice in its run folder) is the Magic extraction.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| divide_256 | 255.95 to 256.05 | 256 | 256/256 | 256 | 256 |
+| divide_271 | 270.95 to 271.05 | 271 | 271/271 | 271/271 | 271/271 |
+| channels_typical | -0.05 to 0.05 | 0.00017 at most |  |  |  |
+| sensitivity_by4 | 110 or less (mV) | 32.5 | 8.672 | 13.75 | 43.75 |
+| sensitivity_by5 | 110 or less (mV) | 36.25 | 25 | 17.5 | 43.75 |
+| input_capacitance | 60 or less (fF) | 54.43 | 54.23 | 55.55 | 54.19 |
+| input_resistance | 2000 or more (ohm) | 8980 | 9235 | 7906 | 9254 |
+| supply_power | 16 or less (mW) | 8.83 |  |  |  |
+| calibration_divides | 1 | 1 | 1 | 1 | 1 |
+| calibration_cycles | 600 or less | 246 | 351 | 351 | 246 |
+| mismatch_by4 | 1, 20 samples |  | 20 of 20 |  |  |
+| mismatch_by5 | 1, 20 samples |  | 20 of 20 |  |  |
+| stretch_sensitivity | 60 or less (mV), stretch | 36.25 |  |  |  |
+| stretch_fmax | 3.2 or more (GHz), stretch |  | 3.1 |  |  |
+| calibration_drift, 12 project rows (four ends, both ways) | 1 | all 12 met | all 12 met | | all 12 met |
+
+The calibration logic chose code 6 at tt and ff_cold and 9 at ss_hot and ss_cold, the same code as the bisection of the benches. The core configuration (signoff/core.toml, SIGNOFF PASS in the same CI run) adds DRC zero, an LVS match and two rows on the extracted core alone: core_divides (1 at every corner) and mc_margin, the margin of FF3's mc input against vref, 60 mV or more (117, 177, 108 and 92 mV at tt, ss_hot, ss_cold and ff_cold). Each sensitivity figure is a measured least amplitude with a failing amplitude one search step below it. The loaded input stage gain on the extracted core is 2.3 to 2.6, under the plan's 2.8 budget, and the coupling 0.92 to 0.93; the sensitivity rows are met with 66 mV or more to spare.
+
+The whole .ci/run took 47 minutes on 8 cores (the core configuration 4 minutes, the divider's benches 36 minutes, the planted replica fault 7 minutes), over the 30 minutes that CI aims at, because every transient of the whole divider now simulates the extracted core.
 
 ## Temperature and supply after calibration
 
@@ -31,7 +53,13 @@ The code is frozen after the search, but the die may then move anywhere in -40 t
 
 A die calibrated at one end divides at another where (1 + m)(1 + d) covers the ratio of the two ends' needs once r is taken out. The window for r at each process follows from the least tail current that divides 2.7 GHz by 4 at each end (`make window`, extracted core):
 
-@WINDOW@
+| Process | Need, uA (cold 1.62 V, cold 1.98 V, hot 1.62 V, hot 1.98 V) | Window for r | r (bias deck) |
+|---|---|---|---|
+| tt | 39.7, 36.4, 59.4, 55.0 | 1.31 to 1.73 | 1.579 |
+| ss, high passives | 38.6, 35.3, 61.6, 55.0 | 1.40 to 1.78 | 1.561 |
+| ff, low passives | 41.9, 39.7, 61.6, 59.4 | 1.24 to 1.77 | 1.597 |
+
+The needs are from `make window` (a bench current into i_tail, bisected in 1.1 uA steps), with (1 + m)(1 + d) = 1.04 x 1.2, where 1.2 is the released current over the derated one. r, m (3.9 to 4.1 %) and d (16.6 %) are printed by the bias deck (`make bench BENCH=bias`), which signoff run does not run because no row reads it.
 
 The drift bench calibrates at each of the four ends with the bench rule and divides by 4 and by 5 at the other three, and its twelve rows bind at tt, ss_hot and ff_cold. make crossings runs it with both passive corners at each process (doc/crossings.md).
 
@@ -102,7 +130,20 @@ The core is 181 by 111 um (23,100 um2 with the MIM capacitors). The six latches 
 
 Every bench finds its own calibrated code first. With hold4 high (derated), 2.7 GHz at 200 mV peak, it bisects over the code in four transients for the lowest code at which the prescaler clock (pclk) shows exactly 16 periods of four input periods each, and adds one. The bench then runs released. Signals enter through 100 ohm (fin) or 1 kohm (logic pins).
 
-@BENCHES@
+| Bench | Circuit | Runs in CI | Prints |
+|---|---|---|---|
+| divider | whole divider, 2.7 GHz, two output periods after the power-up frame | selects 0 and 15 at 4 corners | periods |
+| channels | whole divider, 2.45 GHz, select 0 then 1, 2, 4 or 8 at 140 ns | 4 at tt | error |
+| power | whole divider, 2.45 GHz, mean supply current over one output period | 1 at tt | power_mw |
+| sensitivity | core, converter and DAC; amplitude bisection by 4 and by 5 | 4 corners | by4_mv, by5_mv with their failing amplitudes, worst_mv, input stage figures |
+| input_load | same; Fourier of pin voltage and current (benches/scripts/input_load.tcl) | 4 corners | cin_ff, rin_ohm |
+| mismatch | same, 20 fixed seeds | 20 at ss_hot | by4, by5 |
+| fmax | same; frequency bisection at 200 mV | 1 at ss_hot | fmax_ghz |
+| calibration | core per code, logic in Icarus, core at the chosen code (benches/scripts/calibration.tcl) | 4 corners | divides, search_cycles, code |
+| drift | core calibrated at each of the four ends of the range, dividing by 4 and by 5 at the other three | tt, ss_hot, ff_cold | twelve drift figures, the code at each end |
+| bias | DAC into the core, operating points | not run by signoff run | ratio_hot_cold, step_pct, derate_pct |
+| core (signoff/core.toml) | drawn core with the DAC and converter schematics | 4 corners | core_divides, margin_high_mv, margin_low_mv, mc_margin_mv |
+| need (benches/crossings.toml) | core with a bench tail current | make window | need at the four ends |
 
 The sensitivity and fmax searches simulate both ends of their range, and where the failing end still divides they move it (halving the amplitude, or a quarter more frequency) until a failure is seen, so each figure is a measured least amplitude or highest frequency, printed with the failing point beside it. The mismatch deck reads the threshold shift of one converter device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die. The calibration bench runs ngspice on the core at each code from 0 up to the first that passes, gives that table to the calibration logic in Icarus (benches/calibration_harness.sv), and checks the core by 4 and by 5 at the code that the logic chose. Until the real-number model exists, search_cycles comes from this Icarus run.
 
