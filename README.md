@@ -98,7 +98,7 @@ Ripple stages 1 and 2 and the swallow flip-flops are TSPC. Stages 3 to 6 are sta
 
 ![terdiv_core layout](doc/terdiv_core_layout.png)
 
-The core is 181 by 111 um (23,100 um2 with the MIM capacitors). The six latches stand in one row (M3, S3, M1, S1, M2, S2 from the left) as two cells of one outline, 20.5 by 37.5 um, with the same pin places: the plain latch four times and the merged latch twice. In each latch the input, hold and clock pairs are interleaved ABBA over two rows (the merged latch interleaves a, b and vref about one centre), with a dummy at each row end and substrate taps between the rows and down both sides. The loads stand beside the output trunks. Each clock has its own balanced tree on metal4 from the input stage to the six latches (51.4 um from the root to each flip-flop), 5 um from the other, and the q pair runs on two metal4 tracks 8.5 um apart. The input stage below the tree has its pair in ABBA with dummies, the coupling capacitor with fin on its top plate and the bypass capacitor on either side. The picture is drawn by `make layout-picture`.
+The core is 183 by 127 um, and signoff gives its area as 23,100 um2. The six latches stand in one row (M3, S3, M1, S1, M2, S2 from the left) as two cells of one outline, 20.5 by 37.5 um, with the same pin places: the plain latch four times and the merged latch twice. In each latch the input, hold and clock pairs are interleaved ABBA over two rows (the merged latch interleaves a, b and vref about one centre), with a dummy at each row end and substrate taps between the rows and down both sides. The loads stand beside the output trunks. Each clock has its own balanced tree on metal4 from the input stage to the six latches (51.4 um from the root to each flip-flop), 5 um from the other, and the q pair runs on two metal4 tracks 8.5 um apart. The input stage below the tree has its pair in ABBA with dummies, the coupling capacitor with fin on its top plate and the bypass capacitor on either side. The picture is drawn by `make layout-picture`.
 
 | Port | Layer | Place |
 |---|---|---|

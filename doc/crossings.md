@@ -12,7 +12,7 @@ The specification's corners pair slow transistors with high passives and cold, a
 | ff_cold_highrc | ff, 1.98 V, -40 C, high | 8 | 13.75 / 17.5 | 271 | 1.599, 4.1 %, 16.7 % |
 | ff_hot_highrc | ff, 1.62 V, 125 C, high | 9 | 17.5 / 25 | 271 | 1.601, 4.0 %, 16.7 % |
 
-Every crossing divides 2.7 GHz by 271 and meets the specification's 110 mV sensitivity limit. The calibrated code stays at 9 or less.
+Every crossing divides 2.7 GHz by 271 and meets the specification's 110 mV sensitivity limit. The calibrated code stays at 9 or less here, and at 10 or less at every end of the drift runs below.
 
 The drift bench, which sets its own temperature and supply at the four ends, was run with both passive corners at each process. The specification's corners give tt nominal, ss with high passives (ss_hot) and ff with low passives (ff_cold), and the crossings add the rest:
 
