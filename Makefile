@@ -1,7 +1,7 @@
 CONFIG := signoff/terdiv.toml
 CORNER := tt
 
-.PHONY: sim test logic-check signoff bench crossings window mismatch100 layout layout-picture clean
+.PHONY: sim test logic-check signoff bench crossings window mismatch100 layout extract layout-picture clean
 
 # division ratio of the whole divider at one corner
 sim:
@@ -47,6 +47,13 @@ layout:
 	rm -f build/layout/terdiv_core.gds
 	for cell in $(LAYOUT_CELLS); do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || exit 1; done
 	test -s build/layout/terdiv_core.gds
+
+# the core's extraction with its fingers merged, the netlist that both configurations
+# simulate; signoff extract stops where the layout does not match the schematic
+extract:
+	rm -f build/layout/terdiv_core_merged.spice
+	signoff extract layout/extract.toml terdiv_core
+	tclsh layout/merge_fingers.tcl build/extracted/terdiv_core.spice build/layout/terdiv_core_merged.spice
 
 # picture of the core layout for the documents, outside CI
 layout-picture: layout

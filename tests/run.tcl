@@ -188,5 +188,29 @@ expect "ngspice run: an error line fails" {[catch {deck::run $deck [file join $w
 expect "log values: a number is read" {[deck::values "  code = 7" code] == 7}
 expect "log values: garbled number fails" {[catch {deck::values "code = 7x" code}]}
 
+# finger merge of the extracted core: parallel fingers, one drawn the other way round
+source [file join $root layout merge_fingers.tcl]
+set fingers [join {
+    ".subckt pair a b t vss"
+    "X0 a g t vss sky130_fd_pr__nfet_01v8_lvt ad=0.3 pd=2 as=0.5 ps=4 w=2 l=0.15"
+    "X1 t g a vss sky130_fd_pr__nfet_01v8_lvt ad=0.7 pd=6 as=0.1 ps=1 w=2 l=0.15"
+    "X2 b g t vss sky130_fd_pr__nfet_01v8_lvt ad=0.3 pd=2 as=0.5 ps=4 w=2 l=0.15"
+    "X3 a g t vss sky130_fd_pr__nfet_01v8_lvt ad=0.3 pd=2 as=0.5 ps=4 w=2 l=0.3"
+    "X4 a b sky130_fd_pr__cap_mim_m3_1 l=5 w=5"
+    "C0 a b 1.5f"
+    ".ends pair"
+} \n]
+set merged [merge::netlist $fingers]
+set lines [split [string trim $merged] \n]
+expect "finger merge: parallel fingers become one" {[lsearch -all -inline -regexp $lines {^XM}] eq [list \
+    "XM0 a g t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.4 as=1.2 pd=3 ps=10" \
+    "XM1 b g t vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.3 as=0.5 pd=2 ps=4" \
+    "XM2 a g t vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.3 as=0.5 pd=2 ps=4"]} "(got '$merged')"
+expect "finger merge: other elements kept" {"X4 a b sky130_fd_pr__cap_mim_m3_1 l=5 w=5" in $lines && "C0 a b 1.5f" in $lines}
+expect "finger merge: suffixed numbers read" {[merge::number 2.1779k] == 2177.9 && [merge::number 0.5u] == 0.5e-6}
+expect "finger merge: garbled number fails" {[catch {merge::netlist [string map {w=2 w=2x} $fingers]}]}
+expect "finger merge: missing width fails" {[catch {merge::netlist [string map {" w=2 l=0.3" " l=0.3"} $fingers]}]}
+expect "finger merge: no transistor fails" {[catch {merge::netlist ".subckt empty a\nC0 a 0 1f\n.ends empty"}]}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

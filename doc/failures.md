@@ -58,6 +58,8 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **Sensitivity figures that were bounds.** The amplitude search bisected between 250 mV and 10 mV but never simulated 10 mV, and at tt, ss_cold and ss_hot every point passed, so 13.75 mV was only one step above an untested end. The search now simulates both ends and halves the fail end until a failure is seen. At tt the core divides by 4 down to 7.3 mV and fails at 7.2 mV, because near its calibrated current the prescaler runs free close to fin/4 and a weak input locks it.
 
+**CI over time on the extracted core.** With the core's extraction in every deck, .ci/run took 47 minutes on this machine and 70 minutes on the CI host, where the sensitivity search at ff_cold passed its 12-minute limit. Magic lists each finger of a multi-finger transistor as a device, 719 in the core against 84 parallel groups, and ngspice spent its time on them. `make extract` now merges the fingers of each parallel group into one device with nf fingers and the summed width and junction areas, as the schematic writes it, and both configurations simulate that netlist through the cell's `extracted` key. The core bench at tt went from 212 to 33 s with the same calibrated code and an MC margin within 0.03 mV.
+
 **A later save replaces the earlier one.** A second `save` in a deck dropped v(vdd) from the saved vectors, and the threshold expression failed. Every save line now lists all the vectors that the fragments after it read.
 
 ## Converter and counter
