@@ -1,7 +1,7 @@
 CONFIG := signoff/terdiv.toml
 CORNER := tt
 
-.PHONY: sim test logic-check signoff bench crossings window mismatch100 layout extract layout-picture clean
+.PHONY: sim test logic-check logic-flow signoff bench crossings window mismatch100 layout extract layout-picture plots clean
 
 # division ratio of the whole divider at one corner
 sim:
@@ -14,6 +14,10 @@ logic-check:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/calibration_check.vvp rtl/calibration.sv tests/calibration_check.sv
 	vvp -n build/logic/calibration_check.vvp
+
+# the calibration logic through the stock flow, in build/logic_flow
+logic-flow:
+	tclsh flow/logic_flow.tcl
 
 signoff:
 	signoff run $(CONFIG)
@@ -58,6 +62,19 @@ extract:
 # picture of the core layout for the documents, outside CI
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/terdiv_core.gds doc/terdiv_core_layout.png
+
+# curves of the datasheet, outside CI; a sweep point that fails is drawn as a failure
+PLOT_FREQUENCIES := 0.5,0.75,1,1.5,2,2.45,2.7,3,3.25,3.5
+PLOT_CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+PLOT_TEMPERATURES := -40,-7,27,60,93,125
+PLOT_PYTHON := build/venv/bin/python
+plots:
+	$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || (python3 -m venv build/venv && build/venv/bin/pip install matplotlib)
+	mkdir -p build/plots
+	signoff sim benches/plots.toml sensitivity_frequency --corner tt,ss_hot,ff_cold --at fin_ghz=$(PLOT_FREQUENCIES) -j 3 --out build/plots/sensitivity 2>&1 | tee build/plots/sensitivity.log
+	signoff sim benches/plots.toml code_temperature --corner tt,ss_nominal,ff_nominal --at temp=$(PLOT_TEMPERATURES) -j 3 --out build/plots/temperature 2>&1 | tee build/plots/temperature.log
+	signoff sim benches/plots.toml power_code --corner tt --at code=$(PLOT_CODES) -j 3 --out build/plots/power 2>&1 | tee build/plots/power.log
+	$(PLOT_PYTHON) doc/plots/draw.py --runs build/plots --out doc --frequencies $(PLOT_FREQUENCIES) --codes $(PLOT_CODES) --temperatures=$(PLOT_TEMPERATURES)
 
 clean:
 	rm -rf build

@@ -99,12 +99,12 @@ First cut
      - low
      - At the calibrated code the core stops dividing 0.5 GHz at ff_cold even at 300 mV, and 3.0 GHz at ss_hot. Neither is in the specification, but an integrator needs the window.
      - The datasheet states the frequency window at 200 mV with a curve of least amplitude against frequency at three corners.
-     - Not built yet. It comes with the datasheet and its plot target.
+     - The least-amplitude curve of the datasheet, drawn by make plots at tt, ss_hot and ff_cold from 0.5 to 3.5 GHz, with the window at 200 mV stated beside it.
    * - C5
      - low
      - The reference clock port is the escaped identifier ``\ref``, which flow scripts and constraints have to quote.
      - A plain port name.
-     - Not built yet. It comes with the logic flow and its constraints.
+     - The port is ref_clk in rtl/calibration.sv and every bench, and the logic_flow constraints name it unquoted.
    * - C6
      - medium
      - The calibrated code at ss_hot was 12 of 15 on the schematic, and extraction or a crossing could push the need past the top code.
@@ -141,13 +141,13 @@ Changed plan
    * - D4
      - medium
      - A circuit fault that slows every latch alike moves the model and the transistors together, so no model row would catch it.
-     - The model is fitted at codes two away from the calibrated code, and the model fault breaks what the model assumes of the circuit.
-     - Not built yet. It comes with the model and its fault.
+     - The model is fitted at codes at least two away from the calibrated code (three where the range allows), and the model fault breaks what the model assumes of the circuit.
+     - The fault tests/faults/dac_bits_swapped.patch swaps the weights of DAC bits 2 and 3. With fit codes three either side of the calibrated code, model_agreement is missed at every corner (19 to 28 % on a patched copy).
    * - D5
      - medium
      - A logic bench run on each corner's parameters has no corner and no order after the model bench.
      - search_cycles comes from the calibration bench on the model, and the logic bench is corner-free on parameter sets in tests/cases.
-     - Not built yet. It comes with the model and the logic bench.
+     - Row calibration_cycles from the calibration bench, which fits the model at each corner and runs the logic on it, and row logic_bench, which runs the logic on the model with the parameter sets in tests/cases.
    * - D6
      - low
      - One latch cell placed six times cannot match both the plain latch and the merged latch.

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module calibration (
-    input  logic       \ref ,
+    input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       div32,
     input  logic [7:0] target,
@@ -27,7 +27,7 @@ module calibration (
     logic       ref_rst_n;
     logic       div_rst_n;
 
-    always_ff @(posedge \ref  or negedge rst_n)
+    always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) ref_reset_chain <= 2'b00;
         else        ref_reset_chain <= {ref_reset_chain[0], 1'b1};
 
@@ -60,7 +60,7 @@ module calibration (
     logic [8:0] gray_sync;
     logic [8:0] count_now;
 
-    always_ff @(posedge \ref  or negedge ref_rst_n)
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
             gray_meta <= '0;
             gray_sync <= '0;
@@ -85,7 +85,7 @@ module calibration (
     logic [4:0] timer;
     logic       passed_once;
 
-    always_ff @(posedge \ref  or negedge ref_rst_n)
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
             state        <= GAP_WAIT;
             timer        <= 5'(GAP - 1);

@@ -19,14 +19,14 @@ module calibration_check;
     logic       fail;
 
     calibration dut (
-        .\ref   (ref_clock),
-        .rst_n  (rst_n),
-        .div32  (div32),
-        .target (target),
-        .code   (code),
-        .hold4  (hold4),
-        .done   (done),
-        .fail   (fail)
+        .ref_clk (ref_clock),
+        .rst_n   (rst_n),
+        .div32   (div32),
+        .target  (target),
+        .code    (code),
+        .hold4   (hold4),
+        .done    (done),
+        .fail    (fail)
     );
 
     always #(REF_PERIOD / 2) ref_clock = ~ref_clock;

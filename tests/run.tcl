@@ -169,15 +169,16 @@ expect "input load: swapped vectors fail" {[lindex [input_load $path] 0] != 0}
 expect "input load: garbled file fails" {[lindex [input_load [file join $root tests cases garbled_load.dat]] 0] != 0}
 expect "input load: missing file fails" {[lindex [input_load [file join $work none.dat]] 0] != 0}
 
-# calibration harness: the code after the first passing one, fail where none passes
+# calibration harness: the logic on the model, the code after the first passing one, fail where none passes
 set program [file join $work harness.vvp]
-exec iverilog -g2012 -o $program [file join $root rtl calibration.sv] [file join $root benches calibration_harness.sv]
-foreach {name mask code fail} {first_pass_6 FFC0 7 0 first_pass_0 FFFF 1 0 first_pass_11 F800 12 0 none_passes 0000 15 1 only_15 8000 15 1} {
-    set status [catch {exec vvp -n $program +pass=$mask +target=135} report]
+exec iverilog -g2012 -o $program [file join $root rtl calibration.sv] [file join $root model terdiv_model.sv] [file join $root benches calibration_harness.sv]
+set amplitude_set [file join $root tests cases logic_amplitude.params]
+foreach {name amplitude code fail} {first_pass_5 0.2 6 0 first_pass_0 0.3 1 0 first_pass_12 0.1379 13 0 only_15 0.12 15 1 no_input 0.02 15 1} {
+    set status [catch {exec vvp -n $program +model_params=$amplitude_set +target=135 +amplitude=$amplitude} report]
     set got [list [deck::values $report code] [deck::values $report fail]]
     expect "harness $name" {$status == 0 && $got eq [list $code $fail]} "(got '$got')"
 }
-expect "harness: a garbled mask fails" {[catch {exec vvp -n $program +pass=XYZ +target=135}]}
+expect "harness: a missing target fails" {[catch {exec vvp -n $program +model_params=$amplitude_set}]}
 
 # an ngspice error is an error of the run
 set deck [file join $work broken.sp]
@@ -211,6 +212,37 @@ expect "finger merge: suffixed numbers read" {[merge::number 2.1779k] == 2177.9 
 expect "finger merge: garbled number fails" {[catch {merge::netlist [string map {w=2 w=2x} $fingers]}]}
 expect "finger merge: missing width fails" {[catch {merge::netlist [string map {" w=2 l=0.3" " l=0.3"} $fingers]}]}
 expect "finger merge: no transistor fails" {[catch {merge::netlist ".subckt empty a\nC0 a 0 1f\n.ends empty"}]}
+
+# model: known answers of its equations, and parameter files that must be refused
+set model [file join $root model terdiv_model.sv]
+set known [file join $root tests cases model_known.params]
+set program [file join $work model_fmax.vvp]
+exec iverilog -g2012 -o $program $model [file join $root benches model_fmax_harness.sv]
+foreach {name code amplitude expected} {code_6 6 0.2 3.286335e9 code_0_at_100_mv 0 0.1 2.256362e9} {
+    set status [catch {exec vvp -n $program +model_params=$known +code=$code +amplitude=$amplitude} report]
+    set got [deck::values $report fmax_model_hz]
+    expect "model fmax $name" {$status == 0 && [llength $got] == 1 && abs($got/$expected - 1) < 1e-5} "(got '$got', expected $expected)"
+}
+set curved [file join $root tests cases model_curved.params]
+foreach {name code amplitude expected} {curved_code_12 12 0.2 3.623272e9 curved_code_1_at_100_mv 1 0.1 2.046252e9} {
+    set status [catch {exec vvp -n $program +model_params=$curved +code=$code +amplitude=$amplitude} report]
+    set got [deck::values $report fmax_model_hz]
+    expect "model fmax $name" {$status == 0 && [llength $got] == 1 && abs($got/$expected - 1) < 1e-5} "(got '$got', expected $expected)"
+}
+set check [file join $work model_check.vvp]
+exec iverilog -g2012 -o $check $model [file join $root tests model_check.sv]
+set status [catch {exec vvp -n $check +model_params=$known} report]
+foreach {name expected} {
+    released_sel0 256 released_sel15 271 released_above_div32_hz 75e6 held_below_ratio 32
+    held_above_div32_hz 75e6 floor_div32_hz 75e6 floor_ratio 32 fmin_div32_hz 75e6
+} {
+    set got [deck::values $report $name]
+    expect "model $name" {$status == 0 && [llength $got] == 1 && abs($got/$expected - 1) < 1e-4} "(got '$got', expected $expected)"
+}
+foreach {name file} {garbled model_garbled.params missing model_missing.params unknown model_unknown.params} {
+    expect "model: refuses the $name parameter file" \
+        {[catch {exec vvp -n $program +model_params=[file join $root tests cases $file] +code=6}]}
+}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,107 @@
+# the model's parameters at the present corner from block runs of the core, shared by the
+# model_fmax and calibration benches; the caller sets root and folder and sources deck.tcl
+
+set base_units 12
+set seconds [dict create]
+
+proc core_deck {title control} {
+    global env root
+    set lines [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    lappend lines {*}[deck::expand [file join $root benches lib core_bench.inc]]
+    lappend lines .control {*}[deck::expand [file join $root benches lib core_control.ctl]]
+    lappend lines {*}$control
+    lappend lines .endc .end
+    return $lines
+}
+
+# one deck, its log and its run time
+proc simulate {name title control} {
+    global folder seconds
+    set start [clock milliseconds]
+    set path [file join $folder $name.sp]
+    deck::write $path [core_deck $title $control]
+    set log [deck::run $path [file join $folder $name.log]]
+    dict set seconds $name [expr {([clock milliseconds] - $start)/1000.0}]
+    return $log
+}
+
+proc single {log name} {
+    set found [deck::values $log $name]
+    if {[llength $found] != 1} {
+        error "expected one value of $name, got [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
+# codes at least two from the calibrated one: five and two below it, where the search decides
+# at the derated current, and three above it; where the range ends, the nearest free codes
+proc fit_codes {code} {
+    set chosen {}
+    foreach wanted [list [expr {$code - 5}] [expr {$code - 2}] [expr {$code + 3}]] {
+        set best -1
+        for {set candidate 0} {$candidate <= 15} {incr candidate} {
+            if {abs($candidate - $code) < 2 || $candidate in $chosen} {
+                continue
+            }
+            if {$best < 0 || abs($candidate - $wanted) < abs($best - $wanted)} {
+                set best $candidate
+            }
+        }
+        lappend chosen $best
+    }
+    return [lsort -integer $chosen]
+}
+
+# calibrated code by the bench rule, the fit runs and the parameter file; returns a dict
+# ln(fmax/fmax_fit) = alpha x + gamma x^2 with x = ln(units/units_fit) through the three codes,
+# because the highest frequency bends over as the tail current rises
+proc fit_model {parameters} {
+    global env root base_units
+
+    set log [simulate calibration "calibration by the bench rule" [deck::expand [file join $root benches lib calibrate.ctl]]]
+    set code [single $log calibrated_code]
+    lassign [fit_codes $code] code_low code_mid code_high
+
+    set log [simulate fit "model fit at codes $code_low, $code_mid and $code_high" \
+        [list "set code_low = $code_low" "set code_mid = $code_mid" "set code_high = $code_high" \
+            {*}[deck::expand [file join $root benches lib model_fit.ctl]]]]
+    set code_low [single $log fit_low_code]
+    if {$code_low >= $code_mid} {
+        error "no code from [lindex [fit_codes $code] 0] to [expr {$code_mid - 1}] divides 1.5 GHz, so the model cannot be fitted"
+    }
+    set low_hz [single $log fit_low_hz]
+    set mid_hz [single $log fit_mid_hz]
+    set high_hz [single $log fit_high_hz]
+    set high_fail_hz [single $log fit_high_fail_hz]
+    set amp_freq_hz [single $log least_amp_freq_hz]
+    set amp_v [single $log least_amp_v]
+    set free_hz [single $log free_hz]
+
+    set x_low [expr {log(double($base_units + $code_low)/($base_units + $code_mid))}]
+    set x_high [expr {log(double($base_units + $code_high)/($base_units + $code_mid))}]
+    set y_low [expr {log($low_hz/$mid_hz)}]
+    set y_high [expr {log($high_hz/$mid_hz)}]
+    set determinant [expr {$x_low*$x_high*($x_high - $x_low)}]
+    set alpha [expr {($y_low*$x_high*$x_high - $y_high*$x_low*$x_low)/$determinant}]
+    set gamma [expr {($x_low*$y_high - $x_high*$y_low)/$determinant}]
+    set beta [expr {log($amp_freq_hz/$mid_hz)/log($amp_v/0.2)}]
+
+    set channel [open $parameters w]
+    puts $channel "# $env(SIGNOFF_CORNER), calibrated code $code, fit codes $code_low, $code_mid and $code_high"
+    puts $channel "# highest frequency at 200 mV: $low_hz, $mid_hz and $high_hz Hz"
+    puts $channel "# least amplitude at $amp_freq_hz Hz, code $code_mid: $amp_v V"
+    puts $channel "# free-running output with no input at code $code_mid, held and derated; no lower frequency limit is simulated"
+    puts $channel "fmax_fit_hz = $mid_hz"
+    puts $channel "code_fit = $code_mid"
+    puts $channel [format "alpha = %.6g" $alpha]
+    puts $channel [format "gamma = %.6g" $gamma]
+    puts $channel [format "beta = %.6g" $beta]
+    puts $channel "amp_floor_v = $amp_v"
+    puts $channel "fmin_hz = 0"
+    puts $channel "free_hz = $free_hz"
+    puts $channel "base_units = $base_units"
+    close $channel
+
+    return [dict create code $code code_low $code_low code_mid $code_mid code_high $code_high low_hz $low_hz \
+        mid_hz $mid_hz high_hz $high_hz high_fail_hz $high_fail_hz alpha $alpha gamma $gamma beta $beta free_hz $free_hz]
+}

@@ -48,9 +48,31 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 ## Calibration logic
 
-**ref is a SystemVerilog keyword.** The port is the escaped identifier `\ref `, so the netlist port is still named ref.
+**ref is a SystemVerilog keyword.** The port was first the escaped identifier `\ref `, which every flow script and constraint then had to quote. It is now ref_clk.
+
+**The hot slow corner hid the worst timing.** At 1.6 V, sky130_fd_sc_hd is slower at -40 C than at 100 C. On the first routed layout, ss_n40C_1v60 gave 3.15 ns setup and 0.035 ns hold slack against 4.02 and 0.138 ns at ss_100C_1v60. The flow now repairs against ss_n40C_1v60 and reaches 0.113 ns of hold slack.
+
+**Corner-based slack calls missing.** `sta::find_corner` and `sta::worst_slack_corner` do not exist in this OpenROAD, which works with scenes. The flow script uses `sta::find_scene` and `sta::worst_slack_scene`, whose result is in seconds.
+
+**A reset held low from time zero never reset the div32 side.** A signal that starts low gives Icarus no falling edge, so with div32 stopped its reset chain stayed unknown. The reset test drives rst_n from unknown to low at 1 ns, as at power-up.
 
 **$isunknown on a concatenation.** Icarus 13 returned 1 for a concatenation of known bits, so the reset check uses a reduction XOR compared with 1'bx.
+
+## Model
+
+**String case in Icarus 13.** `case (name)` with string literals is compared as bit vectors of unequal width and never matches, so every parameter line was refused as unknown. The reader uses a chain of string comparisons.
+
+**$isunknown on a concatenation, again.** `$isunknown({code, hold4})` returned 1 for known values, so the model never divided. Each signal is tested on its own.
+
+**A DAC fault that the model did not see.** With the model fitted two codes either side of the calibrated one, a swap of DAC bits 1 and 2, or 0 and 3, left both fit codes at their right current, and the model still agreed within 10 %. Bits 2 and 3 swapped, with a fit code across the step that misses its weight, moves the model by 13 to 28 %.
+
+**Power law read low in the middle.** ln fmax is concave in ln(tail units), so a power law through two codes six apart read 3.6 % low at the calibrated code at tt. The fit now runs at three codes (five and two below the calibrated one and three above) with a square term in the exponent.
+
+**The model chose codes one or two below the bisection.** Fitted at two codes around the calibrated one with eight-period windows, the model extrapolated below its lower fit code to the derated current at which the search decides, and read fmax high there, so the logic on the model chose 5, 8, 7 and 4 where the bisection chose 6, 9, 9 and 6. The lower fit codes now bracket the derated current, and the fit runs use the bench rule's windows (16 periods after 12), so both judge a point alike. The four codes now agree.
+
+**A reset that never reached the div32 side.** The calibration harness held rst_n low from time zero, which gives Icarus no falling edge, and where the model does not run free (free_hz = 0) div32 never clocked the count register out of its unknown state, so every window failed. rst_n now falls from unknown at 1 ns.
+
+**A fit code that divides nothing.** Under the DAC fault at ss_cold and ff_cold the lowest fit code (code 0) divided no frequency from 0.79 to 3.5 GHz at 200 mV, and the bench stopped without a figure. The low fit code is now the first from five below the calibrated one that divides 1.5 GHz by 4.
 
 ## Benches
 
@@ -59,6 +81,10 @@ Each entry is a failure met while building the divider, with its cause and fix.
 **Sensitivity figures that were bounds.** The amplitude search bisected between 250 mV and 10 mV but never simulated 10 mV, and at tt, ss_cold and ss_hot every point passed, so 13.75 mV was only one step above an untested end. The search now simulates both ends and halves the fail end until a failure is seen. At tt the core divides by 4 down to 7.3 mV and fails at 7.2 mV, because near its calibrated current the prescaler runs free close to fin/4 and a weak input locks it.
 
 **CI over time on the extracted core.** With the core's extraction in every deck, .ci/run took 47 minutes on this machine and 70 minutes on the CI host, where the sensitivity search at ff_cold passed its 12-minute limit. Magic lists each finger of a multi-finger transistor as a device, 719 in the core against 84 parallel groups, and ngspice spent its time on them. `make extract` now merges the fingers of each parallel group into one device with nf fingers and the summed width and junction areas, as the schematic writes it, and both configurations simulate that netlist through the cell's `extracted` key. The core bench at tt went from 212 to 33 s with the same calibrated code and an MC margin within 0.03 mV.
+
+**Deck that sets its own temperature refused.** A sweep deck that took run_temp from a deck parameter ran every analysis at a temperature other than the corner's, and signoff refused the run. The code-against-temperature sweep now uses signoff's own `--at temp=...`.
+
+**Narrow low-frequency edge of the window.** The first sweep of least amplitude failed tt and ff_cold at 0.5 GHz even at 300 mV. A 0.75 GHz point showed tt dividing at 73 mV there and ff_cold not at all. At 0.5 GHz tt divides by 3 and ff_cold's prescaler output stops toggling.
 
 **A later save replaces the earlier one.** A second `save` in a deck dropped v(vdd) from the saved vectors, and the threshold expression failed. Every save line now lists all the vectors that the fragments after it read.
 

@@ -1,0 +1,117 @@
+# terdiv datasheet
+
+terdiv is the programmable feedback divider of a 2.4 GHz frequency synthesizer on SKY130. It divides the single-ended VCO buffer output by N = 256 + S, where S (0 to 15) is set on sel[3:0], and it divides 2.7 GHz from 1.62 to 1.98 V and from -40 to 125 C. An AC-coupled input stage turns the input into a differential clock for a CML 4/5 prescaler, whose loop flip-flops take their NOR and AND gates as parallel input devices, so every latch is three devices high. A CML-to-CMOS converter drives a 64-step ripple counter and a 4-bit swallow counter. The prescaler tail current comes from a 4-bit DAC whose unit current rises with temperature. At power-up a calibration state machine steps the DAC code up from zero until the prescaler divides 2.7 GHz by 4 and then adds one code, so each die runs at the least tail current that divides.
+
+## Block diagram
+
+```
+             +-------------+  clk   +---------------+  q  +----------+ pclk +----------------------+
+fin -------->| input stage |------->| 4/5 prescaler |---->| cml2cmos |----->| /64 ripple counter   |---> fout
+ (100 ohm)   | AC-coupled  |        | merged NOR/AND|     +----------+      | 4-bit swallow counter|---> div32
+             +-------------+        +---------------+                       +----------------------+
+                    ^ i_fixed          ^ i_tail   ^ mc <----------------------------'   ^ sel[3:0], hold4
+                    |                  |
+             +-------------------------------+  code[3:0]  +-------------------+
+iref ------->| tail-current DAC              |<------------| calibration logic |<--- ref_clk, rst_n, target[7:0]
+             +-------------------------------+             +-------------------+
+                                                 div32 ---------->^     hold4, done, fail
+```
+
+The core (input stage, prescaler and MC level shifter) is drawn in Magic. The DAC, converter and counter are transistor-level SPICE cells, and the calibration logic is synthesizable SystemVerilog.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | single supply for the analog cells and the logic |
+| fin | in | sine, 300 mV peak or less, 100 ohm source | divider input, AC-coupled inside the core |
+| iref | in | 10 uA into the pin | reference current of the DAC |
+| sel[3:0] | in | CMOS | S, the modulus is 256 + S |
+| fout | out | CMOS | one rising edge every N input periods |
+| div32 | out | CMOS | ripple stage 3, fin / 32 while hold4 is high |
+| ref_clk | in | CMOS, 20 MHz | reference clock of the calibration logic |
+| rst_n | in | CMOS, low active | reset of the calibration logic, released to start a search |
+| target[7:0] | in | CMOS | expected div32 count in 32 reference cycles, fin / f(ref_clk) |
+| code[3:0] | internal | CMOS | tail code from the calibration logic to the DAC |
+| hold4 | internal | CMOS, high = hold | holds the prescaler at divide by 4 and switches a sixth of the tail current off |
+| done | out | CMOS | the search has ended |
+| fail | out | CMOS | no code passed, or the first passing code was 15 |
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Input frequency at calibration | | 2.7 | | GHz |
+| Input amplitude, peak, behind 100 ohm | 110 | 200 | 300 | mV |
+| Reference current iref | | 10 | | uA |
+| Reference clock ref_clk | | 20 | | MHz |
+| Select S | 0 | | 15 | |
+
+The minimum input amplitude is the specification's sensitivity limit at 2.45 GHz. The input frequency over which the divider works after calibration is given by the sensitivity curve below.
+
+## Calibration
+
+The search runs once after rst_n is released and follows these steps:
+
+1. The logic starts at code 0 with hold4 high. The prescaler is held at divide by 4 and a sixth of the tail current is switched off.
+2. A 9-bit Gray counter clocked by div32 is sampled through a two-flop synchronizer. The difference of two samples 32 reference cycles apart is the window count.
+3. A window passes when its count is within one of target. A failing window steps the code, and the next window starts once i_tail has settled.
+4. Two passing windows in a row at one code end the search. The code is raised by one, and two cycles later hold4 falls and done rises, so the divide-by-5 cycles start at the settled current.
+5. A failing window at code 15, or a first pass at code 15, ends the search with fail high, code 15 and hold4 low.
+
+Because hold4 is released after the search, the running current exceeds the least passing one by the derate (16.6 %) plus one code step, and that margin carries the die over later changes of temperature and supply. The code stays frozen until the next reset.
+
+| Interval | Reference cycles |
+|---|---|
+| reset release to the start of the first window | 5 |
+| one window | 32 |
+| one failing code (window, synchronizer, step and settling) | 35 |
+| two passing windows | 64 |
+| last step to hold4 low and done high | 2 |
+| whole search, lowest passing code k from 0 to 14 | 71 + 35 k |
+| longest search, ending with fail | 564 |
+
+At 20 MHz the longest search lasts 28.2 us, within the specification's 600 cycles. With target = 135 the search calibrates for 2.7 GHz.
+
+## Typical curves
+
+![least amplitude against input frequency](sensitivity_vs_frequency.png)
+
+*Least source amplitude (peak, behind 100 ohm) that divides by 4 and by 5, the larger of the two, against input frequency at the calibrated code, at tt, ss_hot and ff_cold. Crosses mark frequencies that do not divide at 300 mV. Run `make plots`, bench sensitivity_frequency of benches/plots.toml, on the extracted core with the DAC and converter schematics.*
+
+Each point is the least passing amplitude of a bisection between 300 mV and 10 mV, with a failing amplitude at most 9.1 mV below it. At 200 mV the core divides over these input frequencies:
+
+| Corner | Divides at 200 mV | Fails at 300 mV |
+|---|---|---|
+| tt | 0.75 to 3.5 GHz | 0.5 GHz |
+| ss_hot | 0.5 to 3.0 GHz | 3.25 and 3.5 GHz |
+| ff_cold | 1.0 to 3.5 GHz | 0.5 and 0.75 GHz |
+
+The window common to the three corners is 1.0 to 3.0 GHz. Below it the loop divides by 3 at tt, and at ff_cold the prescaler output stops toggling. Above it at ss_hot the loop divides by 5 with mc low. The dip near 3 GHz at tt is the prescaler's own free-running frequency, where a small input locks it.
+
+![supply power against tail code](power_vs_code.png)
+
+*Supply power of the whole divider against the tail code at tt, 2.45 GHz and 200 mV, select 0, averaged over one output period with hold4 low. The dashed line is the calibrated code at tt. Run `make plots`, bench power_code of benches/plots.toml, on the extracted core with the DAC, converter and counter schematics.*
+
+Each code adds 0.236 mW, from 7.64 mW at code 1 to 10.94 mW at code 15, and the calibrated code 6 draws 8.83 mW. At code 0 the divider does not divide 2.45 GHz (304 input periods per output period).
+
+![calibrated code against temperature](code_vs_temperature.png)
+
+*Calibrated code (bench rule, lowest code that divides 2.7 GHz by 4 at 200 mV with the derate, plus one) against temperature at 1.8 V, for tt, ss with high passives and ff with low passives. Run `make plots`, bench code_temperature of benches/plots.toml, on the extracted core with the DAC and converter schematics.*
+
+The code moves by at most one step from -40 to 125 C at each process (6 to 7 at tt, 7 to 8 at ss, 5 to 6 at ff), because the unit current rises with temperature. Every code in the sweep leaves at least seven codes below 15.
+
+## Electrical characteristics
+
+Each figure is the calibrated-code figure of `signoff run signoff/terdiv.toml`, and Source says whether it comes from the model, the schematic or the extraction.
+
+| Parameter | Conditions | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+
+## Layout
+
+![terdiv_core layout](terdiv_core_layout.png)
+
+The core measures 183 by 127 um. Its six latches stand in one row, and each clock phase reaches them through its own balanced tree on metal4. The picture is drawn by `make layout-picture`.
