@@ -33,6 +33,12 @@ if {[catch {
     set by4 [single $log check_by4]
     set by5 [single $log check_by5]
 } message]} {
+    # a core that divides at no code is a result, and the logic on it could only fail
+    if {[lrange $::errorCode 0 1] eq {TERDIV NO_PASSING_CODE}} {
+        puts "calibration: $message"
+        puts "divides = 0"
+        exit 0
+    }
     puts stderr "calibration: $message"
     exit 1
 }

@@ -60,6 +60,10 @@ proc fit_model {parameters} {
 
     set log [simulate calibration "calibration by the bench rule" [deck::expand [file join $root benches lib calibrate.ctl]]]
     set code [single $log calibrated_code]
+    if {![regexp -line {^calibration code \d+ divides 1} $log]} {
+        return -code error -errorcode {TERDIV NO_PASSING_CODE} \
+            "no code that the bisection tried divides 2.7 GHz by the bench rule, so the model cannot be fitted"
+    }
     lassign [fit_codes $code] code_low code_mid code_high
 
     set log [simulate fit "model fit at codes $code_low, $code_mid and $code_high" \
