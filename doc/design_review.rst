@@ -142,7 +142,7 @@ Changed plan
      - medium
      - A circuit fault that slows every latch alike moves the model and the transistors together, so no model row would catch it.
      - The model is fitted at codes at least two away from the calibrated code (three where the range allows), and the model fault breaks what the model assumes of the circuit.
-     - The fault tests/faults/dac_bits_swapped.patch swaps the weights of DAC bits 2 and 3. With fit codes three either side of the calibrated code, model_agreement is missed at every corner (19 to 28 % on a patched copy).
+     - The fault tests/faults/dac_bits_swapped.patch swaps the weights of DAC bits 2 and 3. With fit codes five and two below the calibrated code and three above it, model_agreement is missed at every corner (13 to 19 % on a patched copy, and caught by the faults check of every CI run).
    * - D5
      - medium
      - A logic bench run on each corner's parameters has no corner and no order after the model bench.

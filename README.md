@@ -12,36 +12,44 @@ fin ----->| input stage |---------->| 4/5 prescaler |----->| cml2cmos |----->| /
                  ^ i_fixed              ^ i_tail  ^ mc <------------------------------'   ^ sel[3:0], hold4
                  |                      |         
           +-------------------------------+      code[3:0]     +---------------------+
-iref ---->| tail-current DAC              |<-------------------| calibration logic   |<--- ref, rst_n, target[7:0]
+iref ---->| tail-current DAC              |<-------------------| calibration logic   |<--- ref_clk, rst_n, target[7:0]
           +-------------------------------+                    +---------------------+
       terdiv_core = input stage + prescaler + mc shifter; the DAC also feeds i_conv to cml2cmos
 ```
 
 ## Results
 
-Every figure below is from the `signoff run signoff/terdiv.toml` of .ci/run on a clean clone of this design, read from build/signoff/terdiv/spec/values.csv: the core (input stage, prescaler, MC shifter) is its extracted layout (Magic, capacitance only), and the DAC, converter and counter are their SPICE netlists with estimated wire loads. Rows are the specification's, with the calibrated code of each corner. signoff prints these rows as met on the schematic because three of the four cells are schematics; the core netlist in every run (cells.spice in its run folder) is the Magic extraction.
+Every figure below is from the `signoff run signoff/terdiv.toml` of .ci/run on a clean clone of this design (SIGNOFF PASS), read from build/signoff/terdiv/spec/values.csv. In every transistor row the core (input stage, prescaler, MC shifter) is its Magic extraction with capacitance, with the fingers of each parallel group merged (`make extract`), and the DAC, converter and counter are their SPICE netlists with estimated wire loads. signoff prints these rows as met on the schematic because three of the four cells are schematics. Rows are the specification's, with the calibrated code of each corner. doc/datasheet.md gives every row with its conditions, source and bench.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| divide_256 | 255.95 to 256.05 | 256 | 256/256 | 256 | 256 |
-| divide_271 | 270.95 to 271.05 | 271 | 271/271 | 271/271 | 271/271 |
-| channels_typical | -0.05 to 0.05 | 0.00017 at most |  |  |  |
-| sensitivity_by4 | 110 or less (mV) | 32.5 | 8.672 | 13.75 | 43.75 |
-| sensitivity_by5 | 110 or less (mV) | 36.25 | 25 | 17.5 | 43.75 |
-| input_capacitance | 60 or less (fF) | 54.43 | 54.23 | 55.55 | 54.19 |
-| input_resistance | 2000 or more (ohm) | 8980 | 9235 | 7906 | 9254 |
-| supply_power | 16 or less (mW) | 8.83 |  |  |  |
-| calibration_divides | 1 | 1 | 1 | 1 | 1 |
-| calibration_cycles | 600 or less | 246 | 351 | 351 | 246 |
-| mismatch_by4 | 1, 20 samples |  | 20 of 20 |  |  |
-| mismatch_by5 | 1, 20 samples |  | 20 of 20 |  |  |
-| stretch_sensitivity | 60 or less (mV), stretch | 36.25 |  |  |  |
-| stretch_fmax | 3.2 or more (GHz), stretch |  | 3.1 |  |  |
-| calibration_drift, 12 project rows (four ends, both ways) | 1 | all 12 met | all 12 met | | all 12 met |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| divide_256 | 255.95 to 256.05 | 256 | 256 | 256 | 256 | extraction |
+| divide_271 | 270.95 to 271.05 | 271 | 271 | 271 | 271 | extraction |
+| channels_typical | -0.05 to 0.05 | 0.00027 at most | | | | extraction |
+| sensitivity_by4 | 110 or less (mV) | 32.5 | 9.92 | 13.75 | 43.75 | extraction |
+| sensitivity_by5 | 110 or less (mV) | 36.25 | 25 | 17.5 | 47.5 | extraction |
+| input_capacitance | 60 or less (fF) | 54.53 | 54.33 | 55.66 | 54.27 | extraction |
+| input_resistance | 2000 or more (ohm) | 8929 | 9138 | 7853 | 9242 | extraction |
+| supply_power | 16 or less (mW) | 8.83 | | | | extraction |
+| calibration_divides | 1 | 1 | 1 | 1 | 1 | extraction |
+| calibration_cycles | 600 or less | 342 | 351 | 351 | 246 | model |
+| mismatch_by4, mismatch_by5 | 1, 20 samples | | 20 of 20 | | | extraction |
+| model_agreement | 10 or less (%) | 0.21 | 0.24 | 0.34 | 1.98 | model and extraction |
+| logic_bench | 0 failures | 0 | | | | logic |
+| logic_reset | 0 unknowns | 0 | | | | logic |
+| logic_setup_slack | 0 or more (ns) | 0.996 | | | | logic flow |
+| logic_hold_slack | 0 or more (ns) | 0.105 | | | | logic flow |
+| logic_route | 0 violations | 0 | | | | logic flow |
+| stretch_sensitivity | 60 or less (mV), stretch | 36.25 | | | | extraction |
+| stretch_fmax | 3.2 or more (GHz), stretch | | 3.1 (missed) | | | extraction |
+| calibration_code_agrees (project) | 1 | 1 | 1 | 1 | 1 | model and extraction |
+| calibration_drift, 12 project rows | 1 | all 12 | all 12 | | all 12 | extraction |
 
-The calibration logic chose code 6 at tt and ff_cold and 9 at ss_hot and ss_cold, the same code as the bisection of the benches. The core configuration (signoff/core.toml, SIGNOFF PASS in the same CI run) adds DRC zero, an LVS match and two rows on the extracted core alone: core_divides (1 at every corner) and mc_margin, the margin of FF3's mc input against vref, 60 mV or more (117, 177, 108 and 92 mV at tt, ss_hot, ss_cold and ff_cold). Each sensitivity figure is a measured least amplitude with a failing amplitude one search step below it. The loaded input stage gain on the extracted core is 2.3 to 2.6, under the plan's 2.8 budget, and the coupling 0.92 to 0.93; the sensitivity rows are met with 66 mV or more to spare.
+The calibration logic, run on the model fitted at each corner, chose code 6 at tt and ff_cold and 9 at ss_hot and ss_cold, the same codes as the bisection of the bench rule on the transistors. The core configuration (signoff/core.toml, SIGNOFF PASS in the same CI run) adds DRC zero, an LVS match and two rows on the extracted core alone: core_divides (1 at every corner) and mc_margin, the margin of FF3's mc input against vref, 60 mV or more (116.6, 177.2, 108.1 and 91.4 mV at tt, ss_hot, ss_cold and ff_cold). Each sensitivity figure is a measured least amplitude with a failing amplitude one search step below it. The loaded input stage gain on the extracted core is 2.3 to 3.0, under the plan's 2.8 budget at tt, ss_hot and ff_cold, and the sensitivity rows are met with 62 mV or more to spare. The stretch row stretch_fmax is missed at 3.1 GHz, and a stretch row gates nothing. `make mismatch100` ran 100 fixed seeds at ss_hot outside CI: all 100 divided by 4 and by 5 at their own calibrated codes (7 to 12).
 
-The whole .ci/run took 47 minutes on 8 cores (the core configuration 4 minutes, the divider's benches 36 minutes, the planted replica fault 7 minutes), over the 30 minutes that CI aims at, because every transient of the whole divider now simulates the extracted core.
+The four planted faults are caught in the same runs: tests/faults/replica_full_tail.patch (calibration_divides), tests/faults/dac_bits_swapped.patch (model_agreement), tests/faults/window_low_bound.patch (logic_bench) and tests/faults/latch_tail_via.patch (LVS of signoff/core.toml).
+
+The whole .ci/run took 16 minutes on 8 cores here (the core configuration 1 minute, the divider's benches 9.3 minutes, its three faults 5.5 minutes). The longest single runs were the logic flow (3.3 minutes), a divider deck (2.4 minutes), model_fmax at ff_cold (2.7 minutes) and a drift deck (2.3 minutes).
 
 ## Temperature and supply after calibration
 
@@ -65,21 +73,24 @@ The drift bench calibrates at each of the four ends with the bench rule and divi
 
 ## Use
 
-The project needs the `signoff` command, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, tclsh and the sky130A PDK under $PDK_ROOT.
+The project needs the `signoff` command, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, tclsh, OpenROAD with Yosys and the OpenROAD flow scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT.
 
 | Command | What it does |
 |---|---|
 | `make layout` | runs the Magic scripts under layout/ and writes build/layout/terdiv_core.gds |
+| `make extract` | extracts the core with `signoff extract` (layout/extract.toml) and merges the fingers of each parallel group into build/layout/terdiv_core_merged.spice, the netlist that both configurations simulate |
 | `make sim` | runs the whole divider at the typical corner and prints the input periods per output period, for select 0 and select 15 |
-| `make test` | the project's own tests: the calibration logic check in Icarus and the tests of the measurement code |
+| `make test` | the project's own tests: the calibration logic check in Icarus, the model's equations and parameter reader, the finger merge and the measurement code |
+| `make logic-flow` | the calibration logic through the stock OpenROAD flow on sky130_fd_sc_hd, in build/logic_flow |
 | `make bench BENCH=sensitivity CORNER=ss_hot` | one bench at one corner |
 | `make signoff` | `signoff run signoff/terdiv.toml`, every bench at every corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make window` | the least tail current at the four ends at tt, ss_hot and ff_cold, outside CI |
 | `make mismatch100` | 100 fixed-seed mismatch samples of the extracted core at ss_hot, outside CI |
 | `make layout-picture` | draws doc/terdiv_core_layout.png from the core's GDS with KLayout |
+| `make plots` | the datasheet's curves (least amplitude against frequency, power against code, code against temperature), outside CI, with matplotlib from PyPI in build/venv |
 
-CI runs `.ci/run`, which calls `make test` and `make layout`, then `signoff run` on signoff/core.toml (the drawn core alone: DRC, LVS, extraction and its rows) and on signoff/terdiv.toml (every row of the whole divider on the core's extraction), and prints signoff/pending. It fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN in either.
+CI runs `.ci/run`, which calls `make test`, `make layout` and `make extract`, then `signoff run` on signoff/core.toml (the drawn core alone: DRC, LVS, extraction and its rows) and on signoff/terdiv.toml (every row of the whole divider on the core's extraction), and prints signoff/pending. It fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN in either.
 
 ## Blocks
 
@@ -122,7 +133,7 @@ The core is 183 by 127 um, and signoff gives its area as 23,100 um2. The six lat
 | hold4 | in | CMOS, 1 = hold | holds the prescaler at divide by 4 and switches a sixth of i_tail off during calibration |
 | fout | out | CMOS | one rising edge each N input periods |
 | div32 | out | CMOS | ripple stage 3, fin / 32 while held |
-| ref, rst_n | in | CMOS | 20 MHz reference and reset of the calibration logic |
+| ref_clk, rst_n | in | CMOS | 20 MHz reference and reset of the calibration logic |
 | target[7:0] | in | CMOS | expected div32 count in 32 reference cycles (135 at 2.7 GHz) |
 | done, fail | out | CMOS | search finished; no code passed, or none was left as margin |
 
@@ -139,14 +150,28 @@ Every bench finds its own calibrated code first. With hold4 high (derated), 2.7 
 | input_load | same; Fourier of pin voltage and current (benches/scripts/input_load.tcl) | 4 corners | cin_ff, rin_ohm |
 | mismatch | same, 20 fixed seeds | 20 at ss_hot | by4, by5 |
 | fmax | same; frequency bisection at 200 mV | 1 at ss_hot | fmax_ghz |
-| calibration | core per code, logic in Icarus, core at the chosen code (benches/scripts/calibration.tcl) | 4 corners | divides, search_cycles, code |
+| calibration | model fitted from core runs, logic on the model in Icarus, core at the chosen code (benches/scripts/calibration.tcl) | 4 corners | divides, search_cycles, code, bisection_code, codes_agree |
+| model_fmax | model fitted from core runs, its highest divide frequency at the calibrated code against the core's (benches/scripts/model_fmax.tcl) | 4 corners | fmax_model_ghz, fmax_transistors_ghz, error_pct |
+| logic_bench | the calibration logic around the model in Icarus, 26 cases on parameter sets in tests/cases (benches/logic_bench.sv) | once, no corner | failures |
+| logic_reset | the calibration logic in Icarus, outputs during and after reset (benches/logic_reset.sv) | once, no corner | unknowns |
+| logic_flow | the stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners with a 5 % derate (flow/logic_flow.tcl) | once, no corner | setup_slack_ns, hold_slack_ns, violations |
 | drift | core calibrated at each of the four ends of the range, dividing by 4 and by 5 at the other three | tt, ss_hot, ff_cold | twelve drift figures, the code at each end |
 | bias | DAC into the core, operating points | not run by signoff run | ratio_hot_cold, step_pct, derate_pct |
 | core (signoff/core.toml) | drawn core with the DAC and converter schematics | 4 corners | core_divides, margin_high_mv, margin_low_mv, mc_margin_mv |
 | need (benches/crossings.toml) | core with a bench tail current | make window | need at the four ends |
 
-The sensitivity and fmax searches simulate both ends of their range, and where the failing end still divides they move it (halving the amplitude, or a quarter more frequency) until a failure is seen, so each figure is a measured least amplitude or highest frequency, printed with the failing point beside it. The mismatch deck reads the threshold shift of one converter device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die. The calibration bench runs ngspice on the core at each code from 0 up to the first that passes, gives that table to the calibration logic in Icarus (benches/calibration_harness.sv), and checks the core by 4 and by 5 at the code that the logic chose. Until the real-number model exists, search_cycles comes from this Icarus run.
+The sensitivity and fmax searches simulate both ends of their range, and where the failing end still divides they move it (halving the amplitude, or a quarter more frequency) until a failure is seen, so each figure is a measured least amplitude or highest frequency, printed with the failing point beside it. The mismatch deck reads the threshold shift of one converter device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die. The calibration and model_fmax benches fit the model at their corner from the same core runs (benches/scripts/model_fit.tcl): the bench rule's bisection gives the calibrated code c, and the highest divide frequency at 200 mV at three codes at least two away from c (five and two below, three above, so that the derated current at which the search decides lies inside the fit) gives the fit, with the least amplitude at 2.45 GHz and the free-running frequency with no input. The calibration bench then runs the logic on the model at 2.7 GHz and 200 mV with target 135, checks the core by 4 and by 5 at the code that the logic chose, and prints whether that code equals the bisection's. A core that divides at no code the bisection tries gives divides = 0 and no model. model_fmax compares the model's highest divide frequency at c with the core's, found by the same search.
+
+## Model
+
+model/terdiv_model.sv is a real-number model of the core and its tail DAC. At each change of its inputs it evaluates
+
+    units   = (12 + code) x (1 - hold4 / 6)
+    fmax    = fmax_fit x exp(alpha x + gamma x^2) x (amplitude / 0.2)^beta,  x = ln(units / (12 + code_fit))
+    divides = amplitude >= amp_floor and fmin <= frequency <= fmax
+
+While it divides, pclk runs at fin / 4, or fin / 5 where the swallow counter sets mc, and the ripple and swallow counters give div32 and fout. While it fails, the prescaler runs free at free_hz and div32 miscounts as on silicon. The parameters are read from a file of `name = value` lines given by +model_params; benches/scripts/model_fit.tcl writes one for each corner, and tests/cases holds the sets of the logic bench and the tests. The model assumes a tail current that rises by one unit for each code, so the DAC fault tests/faults/dac_bits_swapped.patch, which swaps the weights of bits 2 and 3, moves model_agreement by 13 to 19 % on a patched copy.
 
 ## Open items
 
-signoff/pending lists every figure that is not met and every part of the specification that is not built yet: the real-number model, the logic bench, reset test and flow, the model fault, the logic fault and the datasheet. Two planted faults exist. tests/faults/replica_full_tail.patch gives the swing-reference replica of the prescaler a whole tail current in the schematic and the layout, and the faults check finds that calibration_divides fails with it. tests/faults/latch_tail_via.patch leaves one source finger of the latch tail without its strap, and LVS of the core fails with it. Design notes are in doc/failures.md, the review of the plan and of the first cut in doc/design_review.rst, and the crossings in doc/crossings.md.
+signoff/pending lists nothing: every row of the specification is met and every part is built. The stretch row stretch_fmax is missed at ss_hot (3.1 GHz against 3.2 GHz). Design notes are in doc/failures.md, the review of the plan and of the first cut in doc/design_review.rst, the crossings in doc/crossings.md and the datasheet in doc/datasheet.md.

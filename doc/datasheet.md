@@ -75,6 +75,8 @@ Because hold4 is released after the search, the running current exceeds the leas
 
 At 20 MHz the longest search lasts 28.2 us, within the specification's 600 cycles. With target = 135 the search calibrates for 2.7 GHz.
 
+A code that passes one window and fails the next costs 33 cycles more than a plain failing code. A failing prescaler runs free, and where its own frequency lies within one count of the target the window passes. On the model at tt the prescaler runs free at 668 MHz (fin / 4 is 675 MHz), so failing codes count 133 and 134, single windows pass, and the search takes 342 cycles where ff_cold, at the same code 6, takes 246. The logic bench case pass_then_fail_14, in which code 14 passes one window and fails the next and code 15 then passes with no margin left, ends with fail after 596 cycles. Two such codes in one search would exceed 600 cycles, which no corner of the model shows.
+
 ## Typical curves
 
 ![least amplitude against input frequency](sensitivity_vs_frequency.png)
@@ -105,10 +107,42 @@ The code moves by at most one step from -40 to 125 C at each process (6 to 7 at 
 
 ## Electrical characteristics
 
-Each figure is the calibrated-code figure of `signoff run signoff/terdiv.toml`, and Source says whether it comes from the model, the schematic or the extraction.
+The figures are those of the `signoff run signoff/terdiv.toml` that .ci/run makes on a clean clone, read from build/signoff/terdiv/spec/values.csv, each at the calibrated code of its corner. Source "extraction" means the core's Magic extraction (capacitance only, fingers of each parallel group merged, built by `make layout extract`) with the DAC, converter and counter as SPICE netlists. signoff labels these rows "on the schematic" because three of the four cells are schematics. Source "model" means the real-number model fitted at that corner in the same run, and "logic" an event simulation or the stock flow. The run named is the bench of that configuration.
 
 | Parameter | Conditions | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
+| Input periods per output period, S = 0 | 2.7 GHz, 200 mV | 256 (255.95 to 256.05) | 256 | 256 | 256 | 256 | extraction | divider |
+| Input periods per output period, S = 15 | 2.7 GHz, 200 mV | 271 (270.95 to 271.05) | 271 | 271 | 271 | 271 | extraction | divider |
+| Period error after a change from S = 0 to 1, 2, 4, 8 | 2.45 GHz, 200 mV | -0.05 to 0.05 | -0.00008 to 0.00027 | | | | extraction | channels |
+| Sensitivity, divide by 4 | 2.45 GHz, least peak amplitude behind 100 ohm | 110 mV max | 32.5 mV | 9.92 mV | 13.75 mV | 43.75 mV | extraction | sensitivity |
+| Sensitivity, divide by 5 | 2.45 GHz | 110 mV max | 36.25 mV | 25 mV | 17.5 mV | 47.5 mV | extraction | sensitivity |
+| Input capacitance, parallel | 2.45 GHz, 200 mV | 60 fF max | 54.53 fF | 54.33 fF | 55.66 fF | 54.27 fF | extraction | input_load |
+| Input resistance, parallel | 2.45 GHz, 200 mV | 2 kohm min | 8.93 kohm | 9.14 kohm | 7.85 kohm | 9.24 kohm | extraction | input_load |
+| Supply power | 1.8 V, 2.45 GHz, 200 mV, S = 0 | 16 mW max | 8.83 mW | | | | extraction | power |
+| Calibrated code divides by 4 and by 5 | 2.7 GHz, 200 mV, code chosen by the logic | 1 | 1 | 1 | 1 | 1 | extraction | calibration |
+| Calibrated code | logic on the model; bisection on the transistors | 13 max (budget) | 6 | 9 | 9 | 6 | model, extraction | calibration |
+| Logic code equals the bisection's | | 1 | 1 | 1 | 1 | 1 | model, extraction | calibration |
+| Calibration search | 20 MHz reference, target 135 | 600 cycles max | 342 | 351 | 351 | 246 | model | calibration |
+| Mismatch, divide by 4 and by 5 | 20 fixed seeds, 1.62 V, 125 C | 20 of 20 | | 20 of 20 | | | extraction | mismatch |
+| Highest divide frequency, model against transistors | 200 mV, calibrated code | 10 % max | 0.21 % | 0.24 % | 0.34 % | 1.98 % | model, extraction | model_fmax |
+| Highest divide frequency, transistors | 200 mV, calibrated code, 2.5 % search step | | 3.57 GHz | 3.12 GHz | 3.36 GHz | 3.99 GHz | extraction | model_fmax |
+| Calibrated at one end of -40 to 125 C and 1.62 to 1.98 V, divides by 4 and by 5 at each other end | 2.7 GHz, 200 mV, 12 cases | 1 each | all 12 | all 12 | | all 12 | extraction | drift |
+| MC input margin of FF3 against vref | 2.7 GHz, by 4 and by 5 | 60 mV min | 116.6 mV | 177.2 mV | 108.1 mV | 91.4 mV | extraction | core (signoff/core.toml) |
+| Logic bench failures | 26 cases on the model | 0 | 0 | | | | logic | logic_bench |
+| Unknown outputs after reset | Icarus | 0 | 0 | | | | logic | logic_reset |
+| Setup slack, routed logic | ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns min | 0.996 ns | | | | logic | logic_flow |
+| Hold slack, routed logic | same | 0 ns min | 0.105 ns | | | | logic | logic_flow |
+| Routing and antenna violations | | 0 | 0 | | | | logic | logic_flow |
+| Stretch: sensitivity | 2.45 GHz, worse of by 4 and by 5 | 60 mV max | 36.25 mV | | | | extraction | sensitivity |
+| Stretch: highest divide frequency | 200 mV, by 4 and by 5, 6-step search | 3.2 GHz min | | 3.1 GHz (missed) | | | extraction | fmax |
+
+The ss_cold column of the drift rows is empty because each drift deck sets its own temperature and supply at both ends of the range, so ss_cold would repeat ss_hot. The two highest divide frequencies at ss_hot differ by their searches: the fmax bench steps 6 times between 2.4 and 5.6 GHz, and model_fmax closes to 2.5 % from the fit codes' figures.
+
+The derate is 16.6 % of the released tail current, the code step at the highest selectable code 3.9 to 4.1 %, and the ratio of the unit current at 125 C to that at -40 C 1.56 to 1.60 (bias deck, `make bench BENCH=bias`, extraction). The loaded input stage gain at 2.45 GHz is 2.62, 2.33, 3.00 and 2.65 at tt, ss_hot, ss_cold and ff_cold, and the coupling 0.92 to 0.93 (sensitivity).
+
+### Mismatch, 100 samples
+
+`make mismatch100` ran 100 fixed seeds of the extracted core at ss_hot outside CI. Every sample divided 2.7 GHz by 4 and by 5 at its own calibrated code, which ranged from 7 to 12 (standard deviation 1.1 codes). No sample failed.
 
 ## Layout
 

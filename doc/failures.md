@@ -64,7 +64,7 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **$isunknown on a concatenation, again.** `$isunknown({code, hold4})` returned 1 for known values, so the model never divided. Each signal is tested on its own.
 
-**A DAC fault that the model did not see.** With the model fitted two codes either side of the calibrated one, a swap of DAC bits 1 and 2, or 0 and 3, left both fit codes at their right current, and the model still agreed within 10 %. Bits 2 and 3 swapped, with a fit code across the step that misses its weight, moves the model by 13 to 28 %.
+**A DAC fault that the model did not see.** With the model fitted two codes either side of the calibrated one, a swap of DAC bits 1 and 2, or 0 and 3, left both fit codes at their right current, and the model still agreed within 10 %. Bits 2 and 3 swapped, with a fit code across the step that misses its weight, moves the model by 13 to 19 %.
 
 **Power law read low in the middle.** ln fmax is concave in ln(tail units), so a power law through two codes six apart read 3.6 % low at the calibrated code at tt. The fit now runs at three codes (five and two below the calibrated one and three above) with a square term in the exponent.
 
