@@ -49,7 +49,7 @@ The calibration logic, run on the model fitted at each corner, chose code 6 at t
 
 The four planted faults are caught in the same runs: tests/faults/replica_full_tail.patch (calibration_divides), tests/faults/dac_bits_swapped.patch (model_agreement), tests/faults/window_low_bound.patch (logic_bench) and tests/faults/latch_tail_via.patch (LVS of signoff/core.toml).
 
-The whole .ci/run took 16 minutes on 8 cores here (the core configuration 1 minute, the divider's benches 9.3 minutes, its three faults 5.5 minutes). The longest single runs were the logic flow (3.3 minutes), a divider deck (2.4 minutes), model_fmax at ff_cold (2.7 minutes) and a drift deck (2.3 minutes).
+The whole .ci/run took 16 to 17 minutes on 8 cores here (the core configuration 1 minute, the divider's benches 9.3 to 9.8 minutes, its three faults 5.5 to 5.7 minutes). The longest single runs were the logic flow (3.3 minutes), a divider deck (2.4 minutes), model_fmax at ff_cold (2.7 minutes) and a drift deck (2.3 minutes).
 
 ## Temperature and supply after calibration
 
