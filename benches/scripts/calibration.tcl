@@ -23,15 +23,15 @@ if {[catch {
     exec iverilog -g2012 -o $program [file join $root rtl calibration.sv] [file join $root model terdiv_model.sv] \
         [file join $root benches calibration_harness.sv]
     set report [exec vvp -n $program +model_params=$parameters +target=$target +amplitude=0.2 +frequency=2.7e9]
-    set chosen [single $report code]
-    set failed [single $report fail]
-    set cycles [single $report search_cycles]
+    set chosen [deck::single $report code]
+    set failed [deck::single $report fail]
+    set cycles [deck::single $report search_cycles]
 
     # the transistors at the chosen code
     set log [simulate check "calibration check at code $chosen" \
         [list "set check_code = $chosen" {*}[deck::expand [file join $root benches lib check_code.ctl]]]]
-    set by4 [single $log check_by4]
-    set by5 [single $log check_by5]
+    set by4 [deck::single $log check_by4]
+    set by5 [deck::single $log check_by5]
 } message]} {
     # a core that divides at no code is a result, and the logic on it could only fail
     if {[lrange $::errorCode 0 1] eq {TERDIV NO_PASSING_CODE}} {

@@ -72,3 +72,12 @@ proc deck::values {log name} {
     }
     return $found
 }
+
+# the one value of name in a log; none or several is an error
+proc deck::single {log name} {
+    set found [deck::values $log $name]
+    if {[llength $found] != 1} {
+        error "expected one value of $name, got [llength $found]"
+    }
+    return [lindex $found 0]
+}

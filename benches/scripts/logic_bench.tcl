@@ -51,9 +51,8 @@ if {[catch {
         lassign $row name parameters amplitude case_target extra code fail cycles
         set report [exec vvp -n $program +case=$name +model_params=[file join $cases $parameters] \
             +amplitude=$amplitude +target=$case_target {*}$extra +code=$code +fail=$fail +cycles=$cycles 2>@1]
-        set count [deck::values $report case_failures]
-        if {[llength $count] != 1} {
-            error "case $name printed no single case_failures:\n$report"
+        if {[catch {deck::single $report case_failures} count]} {
+            error "case $name: $count:\n$report"
         }
         incr failures $count
         foreach line [split $report \n] {

@@ -25,14 +25,6 @@ proc simulate {name title control} {
     return $log
 }
 
-proc single {log name} {
-    set found [deck::values $log $name]
-    if {[llength $found] != 1} {
-        error "expected one value of $name, got [llength $found]"
-    }
-    return [lindex $found 0]
-}
-
 # codes at least two from the calibrated one: five and two below it, where the search decides
 # at the derated current, and three above it; where the range ends, the nearest free codes
 proc fit_codes {code} {
@@ -59,7 +51,7 @@ proc fit_model {parameters} {
     global env root base_units
 
     set log [simulate calibration "calibration by the bench rule" [deck::expand [file join $root benches lib calibrate.ctl]]]
-    set code [single $log calibrated_code]
+    set code [deck::single $log calibrated_code]
     if {![regexp -line {^calibration code \d+ divides 1} $log]} {
         return -code error -errorcode {TERDIV NO_PASSING_CODE} \
             "no code that the bisection tried divides 2.7 GHz by the bench rule, so the model cannot be fitted"
@@ -69,17 +61,17 @@ proc fit_model {parameters} {
     set log [simulate fit "model fit at codes $code_low, $code_mid and $code_high" \
         [list "set code_low = $code_low" "set code_mid = $code_mid" "set code_high = $code_high" \
             {*}[deck::expand [file join $root benches lib model_fit.ctl]]]]
-    set code_low [single $log fit_low_code]
+    set code_low [deck::single $log fit_low_code]
     if {$code_low >= $code_mid} {
         error "no code from [lindex [fit_codes $code] 0] to [expr {$code_mid - 1}] divides 1.5 GHz, so the model cannot be fitted"
     }
-    set low_hz [single $log fit_low_hz]
-    set mid_hz [single $log fit_mid_hz]
-    set high_hz [single $log fit_high_hz]
-    set high_fail_hz [single $log fit_high_fail_hz]
-    set amp_freq_hz [single $log least_amp_freq_hz]
-    set amp_v [single $log least_amp_v]
-    set free_hz [single $log free_hz]
+    set low_hz [deck::single $log fit_low_hz]
+    set mid_hz [deck::single $log fit_mid_hz]
+    set high_hz [deck::single $log fit_high_hz]
+    set high_fail_hz [deck::single $log fit_high_fail_hz]
+    set amp_freq_hz [deck::single $log least_amp_freq_hz]
+    set amp_v [deck::single $log least_amp_v]
+    set free_hz [deck::single $log free_hz]
 
     set x_low [expr {log(double($base_units + $code_low)/($base_units + $code_mid))}]
     set x_high [expr {log(double($base_units + $code_high)/($base_units + $code_mid))}]

@@ -23,15 +23,15 @@ if {[catch {
     set program [file join $folder model_fmax.vvp]
     exec iverilog -g2012 -o $program [file join $root model terdiv_model.sv] [file join $root benches model_fmax_harness.sv]
     set report [exec vvp -n $program +model_params=$parameters +code=$code]
-    set model_hz [single $report fmax_model_hz]
+    set model_hz [deck::single $report fmax_model_hz]
     dict set seconds model [expr {([clock milliseconds] - $start)/1000.0}]
 
     # the transistors at the calibrated code, between the fit codes' figures
     set log [simulate check "model_fmax transistors at code $code" \
         [list "set check_code = $code" "set pass_end = $mid_hz" "set fail_end = $high_fail_hz" \
             {*}[deck::expand [file join $root benches lib model_check.ctl]]]]
-    set check_hz [single $log check_hz]
-    set check_fail_hz [single $log check_fail_hz]
+    set check_hz [deck::single $log check_hz]
+    set check_fail_hz [deck::single $log check_fail_hz]
 } message]} {
     puts stderr "model_fmax: $message"
     exit 1
