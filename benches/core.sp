@@ -14,5 +14,6 @@ let core_divides = $check_by4*$check_by5
 print core_divides
 
 .include lib/mc_margin.ctl
+.include lib/mc_delay.ctl
 .endc
 .end

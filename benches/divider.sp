@@ -5,6 +5,7 @@ terdiv whole divider at 2.7 GHz
 
 .control
 .include lib/top_control.ctl
+save v(xdut.mc) v(xdut.xcore.mc_n)
 .include lib/calibrate.ctl
 
 * counter in control of mc at the calibrated code; the frame after power-up is passed over
@@ -18,5 +19,6 @@ set frames = 2
 set figure = periods
 set less = 0
 .include lib/frames.ctl
+.include lib/mc_loop.ctl
 .endc
 .end

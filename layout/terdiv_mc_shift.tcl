@@ -6,24 +6,23 @@ load terdiv_mc_shift
 cellname delete (UNNAMED)
 snap internal
 
-
 set xc 12.0
 
-# tail, two rows of twenty fingers with their gates toward the middle
+# tail, two rows of five fingers with their gates toward the middle
 set yt1 4.0
 set yt2 11.6
-mos t1 nfet_01v8 $xc $yt1 4 0.5 20
-mos t2 nfet_01v8 $xc $yt2 4 0.5 20
+mos t1 nfet_01v8 $xc $yt1 4 0.5 5
+mos t2 nfet_01v8 $xc $yt2 4 0.5 5
 set ynb [expr {($yt1 + $yt2) / 2.0}]
 set bar1 [gatebar t1 1]
 set bar2 [gatebar t2 -1]
-foreach j {0 5 10 15 19} {
+foreach j {0 2 4} {
   wire metal1 0.26 [gx t1 $j] [expr {$bar1 - 0.1}] [gx t1 $j] $ynb [gx t1 $j] [expr {$bar2 + 0.1}]
   via1 [gx t1 $j] $ynb
 }
 set xring [expr {$xc - 8.7}]
 set xring2 [expr {$xc + 8.7}]
-wire metal2 0.4 0.0 $ynb [gx t1 19] $ynb
+wire metal2 0.4 0.0 $ynb [gx t1 4] $ynb
 strap t1 0 [expr {$yt1 - 1.0}] $xring $xring2
 strap t1 1 [expr {$yt1 + 1.0}]
 strap t2 0 [expr {$yt2 + 1.0}] $xring $xring2
@@ -95,8 +94,8 @@ foreach {name out} [list dl [expr {$xc - 8.0}] dr [expr {$xc + 8.0}]] {
 
 # loads
 set yload 28.6
-place rn res_high_po_1p41 [expr {$xc - 1.6}] $yload l 2.1 guard 0
-place rp res_high_po_1p41 [expr {$xc + 1.6}] $yload l 2.1 guard 0
+place rn res_high_po_0p69 [expr {$xc - 1.6}] $yload l 3.13 guard 0
+place rp res_high_po_0p69 [expr {$xc + 1.6}] $yload l 3.13 guard 0
 lassign [rend rn -1] xn yn
 lassign [rend rp -1] xp yp2
 lassign [rend rn 1] xn3 yn3
@@ -114,7 +113,7 @@ wire metal1 0.4 [expr {$xc - 5.0}] 15.0 [expr {$xc - 5.0}] [expr {$yp - 3.3}]
 wire metal1 0.4 [expr {$xc + 5.0}] 15.0 [expr {$xc + 5.0}] [expr {$yp - 3.3}]
 
 # pair sources to the tail drains
-foreach x [list [expr {$xc - 4.4}] $xc [expr {$xc + 4.4}]] {
+foreach x [list [expr {$xc - 0.6}] [expr {$xc + 0.6}]] {
   via2 $x $ytail
   via2 $x [expr {$yt2 - 1.0}]
   via2 $x [expr {$yt1 + 1.0}]
@@ -128,21 +127,38 @@ foreach {x yb yt} [list $xr $ymc_b $ymc_t $xl $yref_b $yref_t] {
   wire metal3 0.5 $x $yb $x $yt
 }
 
-# kickback capacitor on mc_n
-place cn cap_mim_m3_1 [expr {$xc + 17.0}] 28.0 w 7 l 7
-lassign $dev(cn,box) cx1 cy1 cx2 cy2
-set ycap [expr {$yn - 2.0}]
-via3 $xn $ycap
-wire metal4 1.0 $xn $ycap [expr {$cx1 + 1.5}] $ycap
-wire metal3 0.6 [expr {$cx1 + 2.0}] [expr {$cy1 + 0.3}] [expr {$cx1 + 2.0}] 13.0
-via2 [expr {$cx1 + 2.0}] 13.0
-wire metal2 0.4 [expr {$cx1 + 2.0}] 13.0 $xring2 13.0
-via1 $xring2 13.0
+# mc_n pull-up in its own well
+set xu [expr {$xc + 15.0}]
+mos pu pfet_01v8 $xu $yload 4 0.15 4
+set ux1 [expr {$xu - 3.0}]
+set ux2 [expr {$xu + 3.0}]
+set uy1 [expr {$yload - 4.2}]
+set uy2 [expr {$yload + 4.2}]
+rect nwell [expr {$ux1 - 0.2}] [expr {$uy1 - 0.2}] [expr {$ux2 + 0.2}] [expr {$uy2 + 0.2}]
+ntapring $ux1 $uy1 $ux2 $uy2
+foreach {side j} {1 2 -1 1} {
+  set ygate [expr {$yload + $side * 3.0}]
+  set bar [gatebar pu $side]
+  wire metal1 0.26 [gx pu $j] [expr {$bar - $side * 0.1}] [gx pu $j] $ygate
+  via1 [gx pu $j] $ygate
+  wire metal2 0.4 $xr $ygate [gx pu $j] $ygate
+  via2 $xr $ygate
+}
+set ydrain [expr {$yload - 1.0}]
+strap pu 1 $ydrain
+wire metal2 0.4 $xn $ydrain [sx pu 3] $ydrain
+via2 $xn $ydrain
+set ysource [expr {$yload + 1.0}]
+set xwell [expr {$ux2 - 0.3}]
+strap pu 0 $ysource [sx pu 0] $xwell
+via1 $xwell $ysource
 
 # pins
 set xmid [expr {($xn3 + $xp3) / 2.0}]
 set ysup [expr {$yn3 + 1.2}]
 via12 $xmid $ysup
+via1 $xwell $ysup
+wire metal2 0.4 $xmid $ysup $xwell $ysup
 wire metal3 0.6 $xmid $ysup $xmid [expr {$ytop + 0.8}]
 pin vdd metal3 [expr {$xmid - 0.3}] [expr {$ytop + 0.2}] [expr {$xmid + 0.3}] [expr {$ytop + 0.8}]
 pin vss metal1 [expr {$xc - 2.0}] 0.435 [expr {$xc + 2.0}] 0.765

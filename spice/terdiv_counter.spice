@@ -92,8 +92,8 @@ xnext3 vdd vss load selb3 loadb decb3 next3 terdiv_aoi22
 xnonzero vdd vss countb0 countb1 countb2 countb3 nonzero terdiv_nand4
 xholdb vdd vss hold4 holdb terdiv_inv
 xmcb vdd vss nonzero holdb mcb terdiv_nand2
-xmcn mc mcb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 5 fF shifter and wire in the core
-xmcp mc mcb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 5 fF shifter and wire in the core
+xmcn mc mcb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ about 50 fF of shifter gates and wire in the core
+xmcp mc mcb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2:1 for equal edges
 
 cwire_pclk pclk vss 10f $ wire estimate
 cwire_mc mc vss 5f $ wire estimate

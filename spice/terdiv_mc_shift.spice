@@ -1,15 +1,15 @@
 * terdiv mc level shifter, cmos in, cml out
 
-* ff3 reads mc_n beside vref, so mc_n is driven at latch impedance and pulled a whole swing
-* below the latch low level, and its kickback is held down by a capacitor
+* ff3 reads mc_n beside vref, so mc_n is pulled well below the latch low level while mc is high and
+* held at vdd by a pull-up while mc is low, which keeps ff3's kickback off the high level
 .subckt terdiv_mc_shift vdd vss nb mc vref mc_p mc_n
-xrp vdd mc_p vss sky130_fd_pr__res_high_po w=1.41 l=2.1 $ latch load, so mc_n high sits at vdd like a latch output
-xrn vdd mc_n vss sky130_fd_pr__res_high_po w=1.41 l=2.1
+xrp vdd mc_p vss sky130_fd_pr__res_high_po w=0.69 l=3.13 $ 2 kohm, mc_n low 0.1 V below vref at a quarter of the first cut's tail
+xrn vdd mc_n vss sky130_fd_pr__res_high_po w=0.69 l=3.13
 
 xa mc_n mc tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=17.16 ps=21.45 $ switches the whole tail with a cmos gate
 xb mc_p vref tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=17.16 ps=21.45 $ matches xa
 
-xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18 $ 1:10 of the i_tail diode, two latch tails, so mc_n low is 1.5 swings below vref
+xpu mc_n mc vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ about 300 ohm to vdd while mc is low, against the kickback at 2.7 GHz
 
-xcn mc_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, kickback from ff3 under 20 mV, 60 ps time constant against a 1.1 ns mc window
+xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 1:2.5 of the i_tail diode, half a latch tail
 .ends terdiv_mc_shift

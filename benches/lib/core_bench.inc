@@ -1,6 +1,8 @@
 * core, converter and tail DAC; held = 1 holds mc low, derated = 1 raises the DAC's hold4
 .include sources.inc
-vmc mc_drive 0 {vdd*(1 - held)}
+* mc_toggle = 1 drops mc at 6 ns and raises it again 4 ns later, for the shifter's delay
+.param mc_toggle=0
+vmc mc_drive 0 pulse({vdd*(1 - held)} {vdd*(1 - held)*(1 - mc_toggle)} 6n 50p 50p 4n 100n)
 rmc mc_drive mc 1k
 vderate derate_drive 0 {vdd*derated}
 rderate derate_drive hold4 1k

@@ -24,6 +24,8 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **MC input too close to vref.** The first shifter drove mc_n through four latch loads in series from a quarter of a latch tail. Kickback from FF3's input devices then moved mc_n by about 80 mV, and while dividing by 5 at tt its level came within 18 mV of vref. One latch load with one latch tail gave 45 mV, and half a load with two tails 43 mV, because vref is kicked as well and the mean margin stayed at half a swing. One load with two tails pulls mc_n 1.5 swings below vref, which left 57 mV at ff_cold on the other level (mc_n at vdd, only half a swing above vref). A 100 fF MIM capacitor on mc_n cut its kickback from 35 to 15 mV there, for 78 mV at ff_cold and 100 mV at tt on the schematic.
 
+**Shifter at a quarter of its tail too slow.** The shifter drew two latch tails (1.06 mW at tt) for a signal that changes twice an output period. A quarter of that tail with four times the load (3 kohm) and the 100 fF capacitor kept mc_margin at 78 mV on the schematic at ss_cold, but mc_n then settled in 1.1 ns after an mc edge, against 0.29 ns before. A 50 fF capacitor gave 0.71 ns, and 25 fF 0.51 ns with only 60 mV of margin at ff_cold, because the kickback of the high level grew with the load. A pfet pull-up on mc_n, on while mc is low, holds the high level at vdd against the kickback without a capacitor, so the load could drop to 2 kohm. The extracted shifter now settles in 0.34 to 0.37 ns with 71 to 141 mV of margin, for 0.27 mW.
+
 **Code range above the need.** With i_tail mirrored 1:10 into each latch tail, code 0 (37.5 uA) already divided 2.7 GHz at every corner, so calibration chose code 1 everywhere and the DAC range was wasted. The i_tail diode was doubled, so each tail is 1:5 of i_tail and the lowest passing code moved into the range.
 
 ## DAC
