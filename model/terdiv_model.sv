@@ -20,17 +20,22 @@ module terdiv_model (
     real beta = 0.0;
     real amp_floor_v = 0.0;
     real fmin_hz = 0.0;
-    real free_hz = 0.0;
+    real fail_code_low = 0.0;
+    real fail_low_hz = 0.0;
+    real fail_code_high = 0.0;
+    real fail_high_hz = 0.0;
     real base_units = 12.0;
     real derate = 1.0 / 6.0;
     bit  loaded = 1'b0;
 
-    string required [7] = '{"fmax_fit_hz", "code_fit", "alpha", "beta", "amp_floor_v", "fmin_hz", "free_hz"};
+    string required [11] = '{"fmax_fit_hz", "code_fit", "alpha", "gamma", "beta", "amp_floor_v", "fmin_hz",
+                             "fail_code_low", "fail_low_hz", "fail_code_high", "fail_high_hz"};
 
     real units;
     real x;
     real units_fit;
     real fmax_hz;
+    real fail_hz;
     int unsigned changes = 0;
 
     logic [5:0] ripple = '0;
@@ -44,6 +49,10 @@ module terdiv_model (
             if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r") return 1'b0;
         end
         return 1'b1;
+    endfunction
+
+    function automatic bit is_code(input real value);
+        return value >= 0.0 && value <= 15.0 && value == $floor(value);
     endfunction
 
     function automatic bit contains(input string text, input string part);
@@ -90,7 +99,10 @@ module terdiv_model (
             else if (name == "beta") beta = value;
             else if (name == "amp_floor_v") amp_floor_v = value;
             else if (name == "fmin_hz") fmin_hz = value;
-            else if (name == "free_hz") free_hz = value;
+            else if (name == "fail_code_low") fail_code_low = value;
+            else if (name == "fail_low_hz") fail_low_hz = value;
+            else if (name == "fail_code_high") fail_code_high = value;
+            else if (name == "fail_high_hz") fail_high_hz = value;
             else if (name == "base_units") base_units = value;
             else if (name == "derate") derate = value;
             else $fatal(1, "terdiv_model: %s line %0d has the unknown name %s", path, number, name);
@@ -106,18 +118,23 @@ module terdiv_model (
 
         units_fit = base_units + code_fit;
         if (fmax_fit_hz <= 0.0 || units_fit <= 0.0 || base_units <= 0.0 || derate < 0.0 || derate >= 1.0 ||
-            amp_floor_v < 0.0 || fmin_hz < 0.0 || free_hz < 0.0)
+            amp_floor_v < 0.0 || fmin_hz < 0.0 || fail_low_hz < 0.0 || fail_high_hz < 0.0 ||
+            !is_code(fail_code_low) || !is_code(fail_code_high) || fail_code_low > fail_code_high)
             $fatal(1, "terdiv_model: %s has a value out of range", path);
     endtask
 
     // divide or fail at the present inputs
-    // an unknown code or hold4 leaves the tail undefined, which is taken as a failing prescaler
+    // an unknown code or hold4 leaves the tail undefined, which is taken as a prescaler that stands still
+    // a failing prescaler runs at fail_low_hz at fail_code_low and below, at fail_high_hz above it,
+    // the rates that the core gave at those codes with the input applied
     task automatic evaluate;
         if (!loaded || $isunknown(code) || $isunknown(hold4)) begin
             units = 0.0;
             fmax_hz = 0.0;
+            fail_hz = 0.0;
             divides = 1'b0;
         end else begin
+            fail_hz = code <= fail_code_low ? fail_low_hz : fail_high_hz;
             units = (base_units + code) * (1.0 - derate * hold4);
             x = $ln(units / units_fit);
             fmax_hz = amplitude > 0.0 ? fmax_fit_hz * $exp(alpha * x + gamma * x * x) * (amplitude / 0.2) ** beta : 0.0;
@@ -148,7 +165,7 @@ module terdiv_model (
     assign fout = ripple[5];
 
     // prescaler
-    // a step is one input period while dividing and half a free-running period otherwise;
+    // a step is one input period while dividing and half a period of the failing rate otherwise;
     // an input change mid-step keeps the share of the step already run
     real         step_ps;
     real         step_start;
@@ -163,7 +180,7 @@ module terdiv_model (
     always begin
         seen_changes = changes;
         if (divides && frequency > 0.0) step_ps = 1.0e12 / frequency;
-        else if (!divides && free_hz > 0.0) step_ps = 0.5e12 / free_hz;
+        else if (!divides && fail_hz > 0.0) step_ps = 0.5e12 / fail_hz;
         else step_ps = 0.0;
 
         if (step_ps <= 0.0) begin

@@ -30,8 +30,30 @@ module model_check;
         periods = ($realtime - first) / 2.0 * frequency * 1.0e-12;
     endtask
 
+    task automatic div32_edges(input real span_ps, output int edges);
+        edges = 0;
+        fork
+            forever begin
+                @(posedge div32);
+                edges++;
+            end
+            #(span_ps);
+        join_any
+        disable fork;
+    endtask
+
     initial begin
         real value;
+        int  edges;
+
+        // a failing prescaler that stands still, from a parameter set with failing rates of 0
+        if ($test$plusargs("still")) begin
+            amplitude = 0.01;
+            #1000.0;
+            div32_edges(2.0e6, edges);
+            $display("still_div32_edges = %0d", edges);
+            $finish(0);
+        end
 
         // released at code 6, below and above 3.286 GHz
         frequency = 3.2e9;
@@ -67,6 +89,15 @@ module model_check;
         frequency = 0.09e9;
         div32_hz(value);
         $display("fmin_div32_hz = %.6e", value);
+
+        // failing rate by code, below the floor
+        frequency = 1.0e9;
+        amplitude = 0.049;
+        for (int k = 0; k < 4; k++) begin
+            code = 4'(k);
+            div32_hz(value);
+            $display("fail_code_%0d_div32_hz = %.6e", k, value);
+        end
         $finish(0);
     end
 

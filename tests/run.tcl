@@ -41,9 +41,13 @@ proc expand_train {train} {
 
 # one control fragment of the benches on a pulse train at the given node
 proc run_fragment {name node periods t_in before fragment after} {
-    global root work
     set points [pulse_train $periods $t_in]
     set t_stop [expr {[lindex $points end-1] + 2*$t_in}]
+    return [run_points $name $node $points $t_stop $before $fragment $after]
+}
+
+proc run_points {name node points t_stop before fragment after} {
+    global root work
     set lines [list "* $name" "vdd vdd 0 1.8" "vp $node 0 pwl([join $points { }])" "rp $node 0 1k" .control]
     lappend lines "tran 2p $t_stop 0 2p" {*}$before ".include [file join $root benches lib $fragment]" {*}$after .endc .end
     set deck [file join $work $name.sp]
@@ -94,9 +98,26 @@ foreach {name train skip frames less expected} {
     }
     expect "output periods $name" $close "(got '$got', expected $expected)"
 }
-set log [run_fragment periods_missing_edges fout {256 256 256} $t_in \
-    [list "set t_in = $t_in" "set t_from = 0" "set skip = 1" "set frames = 3" "set figure = periods" "set less = 0"] output_periods.ctl {}]
-expect "output periods: a short run prints fewer periods" {[llength [deck::values $log periods]] == 1}
+
+# a period that the run does not close prints as zero input periods less the expected count, so
+# that it fails the divide and channel rows
+foreach {name train skip frames less expected} {
+    one_of_three_closed {256 3} 1 3 0 {256 0 0}
+    none_closed {256 1} 1 2 0 {0 0}
+    channel_not_closed {256 1} 0 1 257 {-257}
+} {
+    set log [run_fragment periods_missing_$name fout [expand_train $train] $t_in \
+        [list "set t_in = $t_in" "set t_from = 0" "set skip = $skip" "set frames = $frames" "set figure = periods" "set less = $less"] \
+        output_periods.ctl {}]
+    set got [deck::values $log periods]
+    set close [expr {[llength $got] == [llength $expected]}]
+    foreach value $got want $expected {
+        if {$close && abs($value - $want) > 0.01} {
+            set close 0
+        }
+    }
+    expect "output periods: $name prints a failing figure" $close "(got '$got', expected $expected)"
+}
 
 # worse of two least amplitudes, in both orders
 foreach {name by4 by5 expected} {by4_worse 0.08 0.05 80 by5_worse 0.05 0.09 90 equal 0.07 0.07 70} {
@@ -235,14 +256,278 @@ set status [catch {exec vvp -n $check +model_params=$known} report]
 foreach {name expected} {
     released_sel0 256 released_sel15 271 released_above_div32_hz 75e6 held_below_ratio 32
     held_above_div32_hz 75e6 floor_div32_hz 75e6 floor_ratio 32 fmin_div32_hz 75e6
+    fail_code_0_div32_hz 50e6 fail_code_1_div32_hz 50e6 fail_code_2_div32_hz 75e6 fail_code_3_div32_hz 75e6
 } {
     set got [deck::values $report $name]
     expect "model $name" {$status == 0 && [llength $got] == 1 && abs($got/$expected - 1) < 1e-4} "(got '$got', expected $expected)"
 }
-foreach {name file} {garbled model_garbled.params missing model_missing.params unknown model_unknown.params} {
+set status [catch {exec vvp -n $check +model_params=$curved +still} report]
+set got [deck::values $report still_div32_edges]
+expect "model: a failing rate of 0 stands still" {$status == 0 && $got eq "0"} "(got '$got')"
+foreach {name file} {
+    garbled model_garbled.params missing model_missing.params unknown model_unknown.params
+    no_gamma model_no_gamma.params failing_codes_out_of_order model_fail_order.params
+} {
     expect "model: refuses the $name parameter file" \
         {[catch {exec vvp -n $program +model_params=[file join $root tests cases $file] +code=6}]}
 }
+
+# fit codes: five and two below the calibrated code and three above, at least two from it,
+# the nearest free codes where the range ends
+source [file join $root benches scripts model_fit.tcl]
+foreach {code expected} {0 {2 3 4} 1 {3 4 5} 2 {0 4 5} 6 {1 4 9} 13 {8 11 15} 14 {9 11 12} 15 {10 12 13}} {
+    set got [fit_codes $code]
+    expect "fit codes at calibrated code $code" {$got eq $expected} "(got '$got', expected $expected)"
+}
+
+# fit solve on points of known alpha, gamma and beta
+proc synthetic_fmax {alpha gamma beta code_mid mid_hz code amplitude} {
+    set x [expr {log((12.0 + $code)/(12 + $code_mid))}]
+    return [expr {$mid_hz*exp($alpha*$x + $gamma*$x*$x)*pow($amplitude/0.2, $beta)}]
+}
+foreach {name alpha gamma beta codes} {
+    bending 1.06454 -1.10045 0.14298 {1 4 9}
+    rising 0.8 0.35 0.25 {0 4 5}
+    top_of_range 1.3 -0.6 0.1 {10 12 13}
+} {
+    lassign $codes code_low code_mid code_high
+    set mid_hz 3.2e9
+    set low_hz [synthetic_fmax $alpha $gamma $beta $code_mid $mid_hz $code_low 0.2]
+    set high_hz [synthetic_fmax $alpha $gamma $beta $code_mid $mid_hz $code_high 0.2]
+    set amp_v 0.031
+    set amp_freq_hz [synthetic_fmax $alpha $gamma $beta $code_mid $mid_hz $code_mid $amp_v]
+    set got [fit_solve $code_low $code_mid $code_high $low_hz $mid_hz $high_hz $amp_freq_hz $amp_v]
+    set close 1
+    foreach key {alpha gamma beta} {
+        if {abs([dict get $got $key] - [set $key]) > 1e-9} {
+            set close 0
+        }
+    }
+    expect "fit solve $name" $close "(got '$got', expected alpha $alpha gamma $gamma beta $beta)"
+}
+
+# window count: div32 periods in 32 reference cycles; fin/4 at 2.7 GHz gives the target
+expect "window count of fin/4 at 2.7 GHz" {abs([window_count 675e6] - 135) < 1e-9} "(got '[window_count 675e6]')"
+expect "window count of fin/5 at 2.7 GHz" {abs([window_count 540e6] - 108) < 1e-9} "(got '[window_count 540e6]')"
+
+# failing rate over a window of 200 input periods: a steady train gives its rate, a train that
+# starts, stops or has under two edges gives no figure, and a probe at one rail stands still
+set t_in [expr {1/2.7e9}]
+set t_from [expr {10*$t_in}]
+set t_to [expr {210*$t_in}]
+set before [list {set probe = "v(probe)"} "set t_from = $t_from" "set t_to = $t_to"]
+set after [list {echo "test_found = $rate_found"} {echo "test_hz = $rate_hz"} {echo "test_edges = $rate_edges"}]
+foreach {name train found rate tolerance} [list \
+    by4 {4 80} 1 675e6 1e-3 \
+    by5 {5 60} 1 540e6 1e-3 \
+    mixed_4_and_5 [lrepeat 30 4 1 5 1] 1 600e6 5e-3 \
+    by8 {8 40} 1 337.5e6 1e-3 \
+    stops_inside {4 25} 0 0 0 \
+    starts_inside {100 1 4 40} 0 0 0 \
+    one_edge {100 2} 0 0 0] {
+    set periods [expand_train $train]
+    set log [run_fragment rate_$name probe $periods $t_in $before window_rate.ctl $after]
+    set got [list [deck::values $log test_found] [deck::values $log test_hz]]
+    if {$found} {
+        expect "failing rate $name" {[lindex $got 0] eq "1" && abs([lindex $got 1]/$rate - 1) < $tolerance} "(got '$got', expected $rate)"
+    } else {
+        expect "failing rate $name gives no figure" {[lindex $got 0] eq "0"} "(got '$got')"
+    }
+}
+set t_stop [expr {220*$t_in}]
+foreach {name level found} {still_low 0 1 still_high 1.8 1 mid_level 0.9 0 near_threshold 0.5 0} {
+    set log [run_points rate_$name probe [list 0 $level $t_stop $level] $t_stop $before window_rate.ctl $after]
+    set got [list [deck::values $log test_found] [deck::values $log test_hz]]
+    if {$found} {
+        expect "failing rate $name stands still" {$got eq {1 0}} "(got '$got')"
+    } else {
+        expect "failing rate $name gives no figure" {[lindex $got 0] eq "0"} "(got '$got')"
+    }
+}
+expect "failing rate: a missing window end fails" \
+    {[catch {run_fragment rate_missing probe [expand_train {4 80}] $t_in [lrange $before 0 1] window_rate.ctl $after}]}
+
+# stub core in place of the core bench, with a known boundary; the deck's header carries vdd and
+# the stub's parameters
+dict set deck::stand_ins [file normalize [file join $root benches lib core_bench.inc]] [file join $root tests cases stub_core.inc]
+set env(SIGNOFF_CORNER) stub
+set stub_defaults {
+    vdd 1.8 stub_fmax_fit 3.2e9 stub_code_fit 4 stub_alpha 1 stub_gamma -1 stub_beta 0.05
+    stub_amp_floor 0.03 stub_fail_hz 5.4e8 stub_fail_slope 0.01 stub_still_level 0
+}
+
+proc stub_setup {name settings} {
+    global work env folder stub_defaults
+    set folder [file join $work stub_$name]
+    file mkdir $folder
+    set values [dict merge $stub_defaults $settings]
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel ".param [join [lmap {key value} $values {format %s=%s $key $value}] { }]"
+    close $channel
+    set netlist [file join $folder netlist.spice]
+    close [open $netlist w]
+    set env(SIGNOFF_HEADER) $header
+    set env(SIGNOFF_NETLIST) $netlist
+    return $values
+}
+
+# the stub's highest divide frequency, from its parameters
+proc stub_fmax {settings code derated amplitude} {
+    global stub_defaults
+    set values [dict merge $stub_defaults $settings]
+    dict with values {}
+    set x [expr {log((12.0 + $code)*(1 - $derated/6.0)/(12 + $stub_code_fit))}]
+    return [expr {$stub_fmax_fit*exp($stub_alpha*$x + $stub_gamma*$x*$x)*pow($amplitude/0.2, $stub_beta)}]
+}
+
+# stub settings whose derated fmax crosses 2.7 GHz half a code below the given code
+proc stub_lowest {lowest} {
+    return [list stub_fmax_fit [expr {2.7e9*72/(5*(12 + $lowest - 0.5))}] stub_code_fit 0 stub_alpha 1 stub_gamma 0 stub_beta 0]
+}
+
+proc run_stub {name settings control} {
+    stub_setup $name $settings
+    return [simulate $name "stub $name" $control]
+}
+
+# a bench deck of the project on the stub
+proc run_stub_bench {name settings bench} {
+    global root env folder
+    stub_setup $name $settings
+    set lines [linsert [deck::expand [file join $root benches $bench.sp]] 1 ".include $env(SIGNOFF_HEADER)"]
+    set deck [file join $folder $bench.sp]
+    deck::write $deck $lines
+    return [deck::run $deck [file join $folder $bench.log]]
+}
+
+proc within {got low high} {
+    return [expr {[llength $got] == 1 && [string is double -strict $got] && $got >= $low && $got <= $high}]
+}
+
+# code bisection: the lowest passing code plus one; a search that ends at 15 simulates 15
+set calibrate [deck::expand [file join $root benches lib calibrate.ctl]]
+foreach {name lowest code top} {lowest_0 0 1 {} lowest_5 5 6 {} lowest_14 14 15 {} lowest_15 15 15 1 none 16 15 0} {
+    set log [run_stub calibrate_$name [stub_lowest $lowest] $calibrate]
+    set got [list [deck::values $log calibrated_code] [lowest_passing $log] \
+        [regexp -all -inline -line {^calibration code 15 divides \d} $log]]
+    set want [list $code [expr {$lowest > 15 ? -1 : $lowest}] [expr {$top eq "" ? "" : "{calibration code 15 divides $top}"}]]
+    expect "code bisection $name" {$got eq $want} "(got '$got', expected '$want')"
+}
+expect "code bisection: a missing probe fails" \
+    {[catch {run_stub calibrate_missing [stub_lowest 5] [list "unset probe" {*}$calibrate]}]}
+
+# searches on the stub at code 6 released: 200 mV fmax, and the amplitude floor at 2.45 GHz
+set fmax_6 [stub_fmax {} 6 0 0.2]
+set search [deck::expand [file join $root benches lib search.ctl]]
+set report [list {echo "test_found = $found"} {echo "test_boundary = $boundary"} {echo "test_fail_at = $fail_at"}]
+proc search_result {log} {
+    return [list [deck::values $log test_found] [deck::values $log test_boundary] [deck::values $log test_fail_at]]
+}
+set amp_settings [list "alterparam code = 6" "alterparam derated = 0" "set knob = amp" "set freq = 2.45e9" \
+    "alterparam freq = 2.45e9" "set fail_stretch = 0.5" "set steps = 6" "set ratio = 4" "set held = 1"]
+set freq_settings [list "alterparam code = 6" "alterparam derated = 0" "alterparam amp = 0.2" "set knob = freq" \
+    "set fail_stretch = 1.25" "set steps = 6" "set ratio = 4" "set held = 1"]
+foreach {name settings ends low_pass high_pass low_fail high_fail} [list \
+    amplitude_pass_above $amp_settings {0.25 0.01} 0.03 [expr {0.03 + 0.24/64}] [expr {0.03 - 0.24/64}] 0.03 \
+    frequency_pass_below $freq_settings {2.4e9 5.6e9} [expr {$fmax_6 - 3.2e9/64}] $fmax_6 $fmax_6 [expr {$fmax_6 + 3.2e9/64}] \
+    frequency_fail_end_stretched $freq_settings {2.4e9 3.0e9} [expr {$fmax_6 - 0.75e9/64}] $fmax_6 $fmax_6 [expr {$fmax_6 + 0.75e9/64}]] {
+    lassign $ends pass_end fail_end
+    set log [run_stub search_$name {} [list {*}$settings "set pass_end = $pass_end" "set fail_end = $fail_end" {*}$search {*}$report]]
+    lassign [search_result $log] found boundary fail_at
+    expect "search $name" {$found eq "1" && [within $boundary $low_pass $high_pass] && [within $fail_at $low_fail $high_fail] && $fail_at != $boundary} \
+        "(got found '$found', pass '$boundary', fail '$fail_at')"
+}
+set log [run_stub search_ends_swapped {} [list {*}$amp_settings "set pass_end = 0.01" "set fail_end = 0.25" {*}$search {*}$report]]
+expect "search: a pass end that fails gives no figure" {[lindex [search_result $log] 0] eq "0"} "(got '[search_result $log]')"
+expect "search: a missing stretch fails" \
+    {[catch {run_stub search_missing {} [list {*}[lrange $amp_settings 0 end-4] "set steps = 6" "set ratio = 4" "set held = 1" \
+        "set pass_end = 0.25" "set fail_end = 0.01" {*}$search {*}$report]}]}
+expect "search: a garbled end fails" \
+    {[catch {run_stub search_garbled_end {} [list {*}$amp_settings "set pass_end = high" "set fail_end = 0.01" {*}$search {*}$report]}]}
+expect "search: a garbled step count fails" \
+    {[catch {run_stub search_garbled_steps {} [list {*}$amp_settings "set steps = six" "set pass_end = 0.25" "set fail_end = 0.01" {*}$search {*}$report]}]}
+
+# edge search, geometric, on the stub at code 4 released
+set fmax_4 [stub_fmax {} 4 0 0.2]
+set edge [deck::expand [file join $root benches lib edge_search.ctl]]
+set edge_freq [list "alterparam code = 4" "alterparam derated = 0" "alterparam amp = 0.2" "set knob = freq" \
+    "set pass_move = 0.8" "set fail_move = 1.2" "set resolution = 1.015" "set both = 1" "set run_limit = 20"]
+set edge_amp [list "alterparam code = 4" "alterparam derated = 0" "set freq = 2.45e9" "alterparam freq = 2.45e9" "set knob = amp" \
+    "set pass_move = 1.5" "set fail_move = 0.5" "set resolution = 1.5" "set both = 0" "set run_limit = 20"]
+foreach {name settings ends low_pass high_pass low_fail high_fail} [list \
+    frequency_pass_below $edge_freq {2.0e9 5.0e9} [expr {$fmax_4/1.015}] $fmax_4 $fmax_4 [expr {$fmax_4*1.015}] \
+    frequency_fail_end_moved $edge_freq {2.0e9 3.0e9} [expr {$fmax_4/1.015}] $fmax_4 $fmax_4 [expr {$fmax_4*1.015}] \
+    frequency_pass_end_moved $edge_freq {3.4e9 5.0e9} [expr {$fmax_4/1.015}] $fmax_4 $fmax_4 [expr {$fmax_4*1.015}] \
+    amplitude_pass_above $edge_amp {0.2 0.01} 0.03 0.045 0.02 0.03] {
+    lassign $ends pass_end fail_end
+    set log [run_stub edge_$name {} [list {*}$settings "set pass_end = $pass_end" "set fail_end = $fail_end" {*}$edge {*}$report]]
+    lassign [search_result $log] found boundary fail_at
+    expect "edge search $name" {$found eq "1" && [within $boundary $low_pass $high_pass] && [within $fail_at $low_fail $high_fail] && $fail_at != $boundary} \
+        "(got found '$found', pass '$boundary', fail '$fail_at')"
+}
+set log [run_stub edge_run_limit {} [list {*}[lrange $edge_freq 0 end-1] "set run_limit = 3" "set pass_end = 2.0e9" "set fail_end = 5.0e9" {*}$edge {*}$report]]
+expect "edge search: a bracket left open at the run limit gives no figure" {[lindex [search_result $log] 0] eq "0"} "(got '[search_result $log]')"
+expect "edge search: a missing run limit fails" \
+    {[catch {run_stub edge_missing {} [list {*}[lrange $edge_freq 0 end-1] "set pass_end = 2.0e9" "set fail_end = 5.0e9" {*}$edge {*}$report]}]}
+expect "edge search: a garbled resolution fails" \
+    {[catch {run_stub edge_garbled {} [list {*}$edge_freq "set resolution = fine" "set pass_end = 2.0e9" "set fail_end = 5.0e9" {*}$edge {*}$report]}]}
+
+# the sensitivity and fmax decks on the stub: least amplitudes with their failing points one
+# step below, the input stage's figures, and the highest frequency
+set log [run_stub_bench sensitivity {} sensitivity]
+foreach ratio {4 5} {
+    set found [deck::values $log by${ratio}_mv]
+    set failing [deck::values $log by${ratio}_fail_mv]
+    expect "sensitivity deck by $ratio" {[within $found 30 33.75] && [within $failing 26.25 29.999]} "(got '$found', failing '$failing')"
+}
+expect "sensitivity deck worst" {[within [deck::values $log worst_mv] 30 33.75]} "(got '[deck::values $log worst_mv]')"
+foreach {name expected} {clock_gain 2.5 coupling 0.9 clock_cm 1.25 clock_cm_drop 0.55 data_cm_margin 0.35 tail_vds 0.2} {
+    set got [deck::values $log $name]
+    expect "input stage $name" {[llength $got] == 1 && abs($got - $expected) < 0.01*$expected} "(got '$got', expected $expected)"
+}
+set log [run_stub_bench fmax {} fmax]
+set got [deck::values $log fmax_ghz]
+expect "fmax deck" {[within $got [expr {($fmax_6 - 3.2e9/64)/1e9}] [expr {$fmax_6/1e9}]]} "(got '$got', expected [expr {$fmax_6/1e9}] less one step)"
+
+# model fit on the stub: calibrated code, fit figures within their search's resolution, the
+# failing rates at the two codes below the lowest passing one, and a parameter file that the
+# model reads
+stub_setup fit {}
+set parameters [file join $folder terdiv_model.params]
+set status [catch {fit_model $parameters} fit]
+expect "fit: runs on the stub" {$status == 0} "($fit)"
+if {$status == 0} {
+    set got [dict with fit {list $code $passing $code_low $code_mid $code_high $fail_code_low $fail_code_high}]
+    expect "fit: codes" {$got eq {6 5 1 4 9 3 4}} "(got '$got')"
+    foreach {key code} {low_hz 1 mid_hz 4 high_hz 9} {
+        set want [stub_fmax {} $code 0 0.2]
+        expect "fit: $key" {[within [dict get $fit $key] [expr {$want/1.015}] $want]} "(got '[dict get $fit $key]', expected $want)"
+    }
+    expect "fit: least amplitude" {[within [dict get $fit amp_v] 0.03 0.045]} "(got '[dict get $fit amp_v]')"
+    expect "fit: alpha and gamma near the stub's" {abs([dict get $fit alpha] - 1) < 0.15 && abs([dict get $fit gamma] + 1) < 0.4} \
+        "(got alpha '[dict get $fit alpha]', gamma '[dict get $fit gamma]')"
+    foreach {side code} {low 3 high 4} {
+        set want [expr {5.4e8*(1 + 0.01*$code)}]
+        set got [dict get $fit fail_${side}_hz]
+        expect "fit: failing rate at code $code" {abs($got/$want - 1) < 1e-3} "(got '$got', expected $want)"
+    }
+    set status [catch {exec vvp -n [file join $work model_fmax.vvp] +model_params=$parameters +code=6} report]
+    set got [deck::values $report fmax_model_hz]
+    expect "fit: the model reads the fitted file" {$status == 0 && [llength $got] == 1 && abs($got/$fmax_6 - 1) < 0.03} "(got '$got', expected $fmax_6)"
+}
+stub_setup fit_still {stub_fail_hz 0}
+set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
+expect "fit: a core that stands still fails at rate 0" \
+    {$status == 0 && [dict get $fit fail_low_hz] == 0 && [dict get $fit fail_high_hz] == 0} "(got '$fit')"
+stub_setup fit_mid_level {stub_fail_hz 0 stub_still_level 0.5}
+set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
+expect "fit: a failing output with no edge and no rail gives no figure" {$status != 0 && [string match "no failing rate at code*" $fit]} "(got '$fit')"
+stub_setup fit_code_0 [stub_lowest 0]
+expect "fit: no failing code below a passing code 0 fails" {[catch {fit_model [file join $folder terdiv_model.params]}]}
+stub_setup fit_none [stub_lowest 16]
+catch {fit_model [file join $folder terdiv_model.params]} fit options
+expect "fit: no passing code is reported as such" {[lrange [dict get $options -errorcode] 0 1] eq {TERDIV NO_PASSING_CODE}} "(got '$fit')"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -5,8 +5,12 @@ set lo = 0
 set hi = 15
 set freq = 2.7e9
 set ratio = 4
+* the middle never reaches 15, so a search that ends there runs a fifth transient at 15
 let search_step = 0
-while search_step lt 4
+while search_step lt 5
+  if search_step eq 4 and $lo lt 15
+    break
+  end
   let mid = floor(($lo + $hi)/2)
   set mid = "$&mid"
   alterparam code = $mid

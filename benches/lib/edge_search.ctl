@@ -6,6 +6,8 @@
 * an end is simulated only where the bracket has closed on it, and by 5 only at the final boundary,
 * because each transient of the extracted core costs seconds; a boundary that fails by 5 makes every
 * later point run both ratios
+* each number is read once through let, since a condition on a word that is no number only warns
+let edge_inputs = $pass_move + $fail_move + $resolution + $both + $run_limit
 let edge_pass = $pass_end
 let edge_fail = $fail_end
 let pass_known = 0

@@ -15,13 +15,13 @@ meas tran gate_difference_pp pp gate from=$&window_from to=$&t_stop_v
 meas tran source_pp pp v(src) from=$&window_from to=$&t_stop_v
 let clock = v(xcore.clk_p) - v(xcore.clk_n)
 meas tran clock_pp pp clock from=$&window_from to=$&t_stop_v
-let clock_sum = v(xcore.clk_p) + v(xcore.clk_n)
-meas tran clock_cm avg clock_sum from=$&window_from to=$&t_stop_v
+let clock_mean = (v(xcore.clk_p) + v(xcore.clk_n))/2
+meas tran clock_cm avg clock_mean from=$&window_from to=$&t_stop_v
 meas tran vref_avg avg v(xcore.vref) from=$&window_from to=$&t_stop_v
 meas tran tail_vds min v(xcore.x3.xm1.tail) from=$&window_from to=$&t_stop_v
 let clock_gain = clock_pp/gate_difference_pp
 let coupling = gate_pp/source_pp
-let clock_cm_drop = v(vdd)[0] - clock_cm/2
-let data_cm_margin = vref_avg - clock_cm/2
-print clock_gain coupling clock_cm_drop data_cm_margin tail_vds
+let clock_cm_drop = v(vdd)[0] - clock_cm
+let data_cm_margin = vref_avg - clock_cm
+print clock_gain coupling clock_cm clock_cm_drop data_cm_margin tail_vds
 destroy all

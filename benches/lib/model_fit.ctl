@@ -1,6 +1,8 @@
-* block runs for the model's parameters at code_low, code_mid and code_high, released, 200 mV
-* needs: code_low, code_mid, code_high; prints the highest frequency at the three codes, the least
-* amplitude at code_mid and the free-running frequency, each with its failing point where it has one
+* block runs for the model's parameters at code_low, code_mid and code_high, released, 200 mV,
+* and its failing state at fail_code_low and fail_code_high, held and derated at 2.7 GHz and 200 mV
+* needs: code_low, code_mid, code_high, fail_code_low, fail_code_high; prints the highest frequency
+* at the three codes and the least amplitude at code_mid, each with its failing point, and the
+* output rate at the two failing codes, where each has one
 * the bench rule's windows, so that the fitted model and the bisection judge a point alike
 alterparam derated = 0
 alterparam amp = 0.2
@@ -98,7 +100,20 @@ else
 end
 alterparam amp = 0.2
 
-* free-running frequency at code_mid
-.include free_run.ctl
-echo "free_edges = $free_edge_count"
-echo "free_hz = $free_hz"
+* failing state, with the input applied
+alterparam code = $fail_code_low
+.include failing_rate.ctl
+echo "fail_low_edges = $rate_edges"
+if $rate_found
+  echo "fail_low_hz = $rate_hz"
+else
+  echo "no failing rate at code $fail_code_low"
+end
+alterparam code = $fail_code_high
+.include failing_rate.ctl
+echo "fail_high_edges = $rate_edges"
+if $rate_found
+  echo "fail_high_hz = $rate_hz"
+else
+  echo "no failing rate at code $fail_code_high"
+end

@@ -3,6 +3,8 @@
 * sets found to 1, boundary to the last passing value and fail_at to the first failing value above
 * or below it, or found to 0 where pass_end fails or no failure is seen within three stretches
 * of the fail end (each multiplies the fail end by fail_stretch)
+* each number is read once through let, since a condition on a word that is no number only warns
+let search_inputs = $pass_end + $fail_end + $fail_stretch + $steps
 alterparam held = $held
 alterparam $knob = $pass_end
 set $knob = $pass_end

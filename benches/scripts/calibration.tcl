@@ -43,6 +43,14 @@ if {[catch {
     exit 1
 }
 
+# the failing state on the transistors; the highest failing code must stay clear of the window
+foreach side {low high} {
+    set rate [dict get $fit fail_${side}_hz]
+    puts "fail_${side}_code = [dict get $fit fail_code_$side]"
+    puts "fail_${side}_hz = $rate"
+    puts [format "fail_${side}_count = %.2f" [window_count $rate]]
+}
+puts [format "failing_margin = %.2f" [expr {abs([window_count [dict get $fit fail_high_hz]] - $target) - 1}]]
 puts "bisection_code = $bisection"
 puts "code = $chosen"
 puts "codes_agree = [expr {$chosen == $bisection ? 1 : 0}]"

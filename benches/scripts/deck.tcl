@@ -1,10 +1,17 @@
 # deck assembly and ngspice runs for the command benches and the project's tests
 
-namespace eval deck {}
+namespace eval deck {
+    # included files replaced by others, path to path; the tests put stub circuits and rules here
+    variable stand_ins {}
+}
 
 # .include lines are read in wherever they stand, control blocks too, as the
 # sign-off tool does for its decks; the kit's model files are left as they are
 proc deck::expand {path} {
+    set path [file normalize $path]
+    if {[dict exists $deck::stand_ins $path]} {
+        set path [dict get $deck::stand_ins $path]
+    }
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -19,8 +26,8 @@ proc deck::expand_lines {lines folder {source "the deck"}} {
                 lappend expanded $line
                 continue
             }
-            set other [file join $folder $name]
-            if {![file exists $other]} {
+            set other [file normalize [file join $folder $name]]
+            if {![file exists $other] && ![dict exists $deck::stand_ins $other]} {
                 error "$source: included file $name not found"
             }
             lappend expanded {*}[deck::expand $other]

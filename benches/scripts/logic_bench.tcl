@@ -28,8 +28,8 @@ for {set k 0} {$k < 16} {incr k} {
 }
 lappend table \
     [list no_input_counts_high logic_amplitude.params 0 $target {} 15 1 564] \
-    [list no_input_counts_low logic_slow_free.params 0 $target {} 15 1 564] \
-    [list first_pass_9_slow_free logic_slow_free.params 0.2 $target {} 10 0 386] \
+    [list no_input_counts_low logic_slow_failing.params 0 $target {} 15 1 564] \
+    [list first_pass_9_slow_failing logic_slow_failing.params 0.2 $target {} 10 0 386] \
     [list pass_then_fail_4 logic_amplitude.params [lindex $first_pass_amplitude 4] $target \
         [list +drop_code=4 +drop_amplitude=[lindex $first_pass_amplitude 5]] 6 0 278] \
     [list pass_then_fail_14 logic_amplitude.params [lindex $first_pass_amplitude 14] $target \

@@ -44,22 +44,61 @@ proc fit_codes {code} {
     return [lsort -integer $chosen]
 }
 
-# calibrated code by the bench rule, the fit runs and the parameter file; returns a dict
 # ln(fmax/fmax_fit) = alpha x + gamma x^2 with x = ln(units/units_fit) through the three codes,
-# because the highest frequency bends over as the tail current rises
+# because the highest frequency bends over as the tail current rises; beta from the least amplitude
+proc fit_solve {code_low code_mid code_high low_hz mid_hz high_hz amp_freq_hz amp_v} {
+    global base_units
+    set x_low [expr {log(double($base_units + $code_low)/($base_units + $code_mid))}]
+    set x_high [expr {log(double($base_units + $code_high)/($base_units + $code_mid))}]
+    set y_low [expr {log($low_hz/$mid_hz)}]
+    set y_high [expr {log($high_hz/$mid_hz)}]
+    set determinant [expr {$x_low*$x_high*($x_high - $x_low)}]
+    set alpha [expr {($y_low*$x_high*$x_high - $y_high*$x_low*$x_low)/$determinant}]
+    set gamma [expr {($x_low*$y_high - $x_high*$y_low)/$determinant}]
+    set beta [expr {log($amp_freq_hz/$mid_hz)/log($amp_v/0.2)}]
+    return [dict create alpha $alpha gamma $gamma beta $beta]
+}
+
+# window count of a pclk rate: div32 periods in 32 reference cycles of 20 MHz
+proc window_count {rate_hz} {
+    return [expr {$rate_hz*32/20e6/8}]
+}
+
+# lowest code that divides in the bench rule's bisection, -1 where none does
+proc lowest_passing {log} {
+    set lowest -1
+    foreach {line code} [regexp -all -line -inline {^calibration code (\d+) divides 1\s*$} $log] {
+        if {$lowest < 0 || $code < $lowest} {
+            set lowest $code
+        }
+    }
+    return $lowest
+}
+
+# calibrated code by the bench rule, the fit runs and the parameter file; returns a dict
 proc fit_model {parameters} {
     global env root base_units
 
     set log [simulate calibration "calibration by the bench rule" [deck::expand [file join $root benches lib calibrate.ctl]]]
     set code [deck::single $log calibrated_code]
-    if {![regexp -line {^calibration code \d+ divides 1} $log]} {
+    set passing [lowest_passing $log]
+    if {$passing < 0} {
         return -code error -errorcode {TERDIV NO_PASSING_CODE} \
             "no code that the bisection tried divides 2.7 GHz by the bench rule, so the model cannot be fitted"
     }
+    if {$code != min($passing + 1, 15)} {
+        error "calibrated code $code does not follow the lowest passing code $passing"
+    }
+    if {$passing == 0} {
+        error "code 0 divides 2.7 GHz by the bench rule, so no failing code is left to fit the failing state"
+    }
     lassign [fit_codes $code] code_low code_mid code_high
+    set fail_code_high [expr {$passing - 1}]
+    set fail_code_low [expr {max($passing - 2, 0)}]
 
-    set log [simulate fit "model fit at codes $code_low, $code_mid and $code_high" \
+    set log [simulate fit "model fit at codes $code_low, $code_mid and $code_high, failing at $fail_code_low and $fail_code_high" \
         [list "set code_low = $code_low" "set code_mid = $code_mid" "set code_high = $code_high" \
+            "set fail_code_low = $fail_code_low" "set fail_code_high = $fail_code_high" \
             {*}[deck::expand [file join $root benches lib model_fit.ctl]]]]
     set code_low [deck::single $log fit_low_code]
     if {$code_low >= $code_mid} {
@@ -71,22 +110,22 @@ proc fit_model {parameters} {
     set high_fail_hz [deck::single $log fit_high_fail_hz]
     set amp_freq_hz [deck::single $log least_amp_freq_hz]
     set amp_v [deck::single $log least_amp_v]
-    set free_hz [deck::single $log free_hz]
-
-    set x_low [expr {log(double($base_units + $code_low)/($base_units + $code_mid))}]
-    set x_high [expr {log(double($base_units + $code_high)/($base_units + $code_mid))}]
-    set y_low [expr {log($low_hz/$mid_hz)}]
-    set y_high [expr {log($high_hz/$mid_hz)}]
-    set determinant [expr {$x_low*$x_high*($x_high - $x_low)}]
-    set alpha [expr {($y_low*$x_high*$x_high - $y_high*$x_low*$x_low)/$determinant}]
-    set gamma [expr {($x_low*$y_high - $x_high*$y_low)/$determinant}]
-    set beta [expr {log($amp_freq_hz/$mid_hz)/log($amp_v/0.2)}]
+    foreach side {low high} {
+        set edges [deck::single $log fail_${side}_edges]
+        set rates [deck::values $log fail_${side}_hz]
+        if {[llength $rates] != 1} {
+            error "no failing rate at code [set fail_code_$side] ($edges edges, neither a steady rate nor standing still)"
+        }
+        set fail_${side}_hz [lindex $rates 0]
+    }
+    set solved [fit_solve $code_low $code_mid $code_high $low_hz $mid_hz $high_hz $amp_freq_hz $amp_v]
+    dict with solved {}
 
     set channel [open $parameters w]
     puts $channel "# $env(SIGNOFF_CORNER), calibrated code $code, fit codes $code_low, $code_mid and $code_high"
     puts $channel "# highest frequency at 200 mV: $low_hz, $mid_hz and $high_hz Hz"
     puts $channel "# least amplitude at $amp_freq_hz Hz, code $code_mid: $amp_v V"
-    puts $channel "# free-running output with no input at code $code_mid, held and derated; no lower frequency limit is simulated"
+    puts $channel "# failing output held and derated with 2.7 GHz at 200 mV applied: $fail_low_hz Hz at code $fail_code_low, $fail_high_hz Hz at code $fail_code_high"
     puts $channel "fmax_fit_hz = $mid_hz"
     puts $channel "code_fit = $code_mid"
     puts $channel [format "alpha = %.6g" $alpha]
@@ -94,10 +133,15 @@ proc fit_model {parameters} {
     puts $channel [format "beta = %.6g" $beta]
     puts $channel "amp_floor_v = $amp_v"
     puts $channel "fmin_hz = 0"
-    puts $channel "free_hz = $free_hz"
+    puts $channel "fail_code_low = $fail_code_low"
+    puts $channel "fail_low_hz = $fail_low_hz"
+    puts $channel "fail_code_high = $fail_code_high"
+    puts $channel "fail_high_hz = $fail_high_hz"
     puts $channel "base_units = $base_units"
     close $channel
 
-    return [dict create code $code code_low $code_low code_mid $code_mid code_high $code_high low_hz $low_hz \
-        mid_hz $mid_hz high_hz $high_hz high_fail_hz $high_fail_hz alpha $alpha gamma $gamma beta $beta free_hz $free_hz]
+    return [dict create code $code passing $passing code_low $code_low code_mid $code_mid code_high $code_high \
+        low_hz $low_hz mid_hz $mid_hz high_hz $high_hz high_fail_hz $high_fail_hz amp_v $amp_v \
+        alpha $alpha gamma $gamma beta $beta fail_code_low $fail_code_low fail_low_hz $fail_low_hz \
+        fail_code_high $fail_code_high fail_high_hz $fail_high_hz]
 }

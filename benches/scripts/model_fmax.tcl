@@ -38,7 +38,8 @@ if {[catch {
 }
 
 puts "calibrated_code = $code"
-puts "fit codes $code_low, $code_mid and $code_high: $low_hz, $mid_hz and $high_hz Hz, alpha [format %.4g $alpha], gamma [format %.4g $gamma], beta [format %.4g $beta], free [format %.4g $free_hz] Hz"
+puts "fit codes $code_low, $code_mid and $code_high: $low_hz, $mid_hz and $high_hz Hz, alpha [format %.4g $alpha], gamma [format %.4g $gamma], beta [format %.4g $beta]"
+puts "failing rate [format %.4g $fail_low_hz] Hz at code $fail_code_low, [format %.4g $fail_high_hz] Hz at code $fail_code_high"
 puts "transistors at code $code: pass $check_hz Hz, fail $check_fail_hz Hz"
 puts [format "fmax_model_ghz = %.4f" [expr {$model_hz/1e9}]]
 puts [format "fmax_transistors_ghz = %.4f" [expr {$check_hz/1e9}]]

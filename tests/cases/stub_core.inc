@@ -1,0 +1,35 @@
+* stand-in for the core bench with a known boundary: pclk divides fin by 4 (held) or by 5 where
+* amp >= stub_amp_floor and freq <= fmax, with fmax as in the model over the derated units, and
+* otherwise runs at stub_fail_hz x (1 + stub_fail_slope x code), or stands at stub_still_level x vdd
+* where that rate is 0; the deck gives vdd and the stub_ parameters
+.param code=7 freq=2.7e9 amp=0.2 held=1 derated=0
+.param stub_x = {ln((12 + code)*(1 - derated/6)/(12 + stub_code_fit))}
+.param stub_fmax = {stub_fmax_fit*exp(stub_alpha*stub_x + stub_gamma*stub_x*stub_x)*pwr(amp/0.2, stub_beta)}
+.param stub_divides = {amp >= stub_amp_floor && freq <= stub_fmax ? 1 : 0}
+.param stub_rate = {stub_divides ? freq/(5 - held) : stub_fail_hz*(1 + stub_fail_slope*code)}
+
+vdd vdd 0 {vdd}
+vs src 0 sin(0 {amp} {freq})
+bpclk pclk 0 v = {stub_rate} > 0 ? {vdd}*(0.5 + 0.5*tanh(30*(sin(2*pi*{stub_rate}*time) - 0.1))) : {vdd*stub_still_level}
+rpclk pclk 0 1meg
+
+* input stage nodes: coupling 0.9, loaded gain 2.5, clock common mode 0.55 V below vdd,
+* vref 0.2 V below vdd, tail at 0.2 V
+xcore src vdd stub_stage
+.subckt stub_stage src vdd
+x1 src stub_gates
+bclk_p clk_p 0 v = v(vdd) - 0.55 + 1.125*v(src)
+bclk_n clk_n 0 v = v(vdd) - 0.55 - 1.125*v(src)
+bvref vref 0 v = v(vdd) - 0.2
+x3 stub_latch
+.ends stub_stage
+.subckt stub_gates src
+bgin gin 0 v = 1 + 0.9*v(src)
+vgref gref 0 1
+.ends stub_gates
+.subckt stub_latch
+xm1 stub_tail
+.ends stub_latch
+.subckt stub_tail
+vtail tail 0 0.2
+.ends stub_tail
