@@ -43,14 +43,16 @@ window:
 mismatch100:
 	signoff sim $(CONFIG) mismatch --corner ss_hot --samples 100 -j 8 --out build/mismatch100
 
-# core layout, one Magic script per drawn cell, the top cell last
-LAYOUT_CELLS := terdiv_latch terdiv_latch_nor terdiv_input terdiv_mc_shift terdiv_core
+# layout, one Magic script per drawn cell, the core's parts before the core
+LAYOUT_CELLS := terdiv_latch terdiv_latch_nor terdiv_input terdiv_mc_shift terdiv_core terdiv_dac terdiv_cml2cmos
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/terdiv_core.gds
+	rm -f build/layout/terdiv_core.gds build/layout/terdiv_dac.gds build/layout/terdiv_cml2cmos.gds
 	for cell in $(LAYOUT_CELLS); do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || exit 1; done
 	test -s build/layout/terdiv_core.gds
+	test -s build/layout/terdiv_dac.gds
+	test -s build/layout/terdiv_cml2cmos.gds
 
 # the core's extraction with its fingers merged, the netlist that both configurations
 # simulate; signoff extract stops where the layout does not match the schematic
@@ -59,9 +61,11 @@ extract:
 	signoff extract layout/extract.toml terdiv_core
 	tclsh layout/merge_fingers.tcl build/extracted/terdiv_core.spice build/layout/terdiv_core_merged.spice
 
-# picture of the core layout for the documents, outside CI
+# pictures of the drawn cells for the documents, outside CI
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/terdiv_core.gds doc/terdiv_core_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/terdiv_dac.gds doc/terdiv_dac_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/terdiv_cml2cmos.gds doc/terdiv_cml2cmos_layout.png
 
 # curves of the datasheet, outside CI; a sweep point that fails is drawn as a failure
 PLOT_FREQUENCIES := 0.5,0.75,1,1.5,2,2.45,2.7,3,3.25,3.5

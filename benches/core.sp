@@ -1,5 +1,6 @@
 terdiv drawn core at its calibrated code, 2.7 GHz
-* the tail DAC and the converter are not drawn, so their schematics load and feed the core here
+* this configuration judges the core alone, so the tail DAC and the converter load and feed it as
+* schematics here; the divider's configuration runs all three extracted
 .include ../spice/terdiv_dac.spice
 .include ../spice/terdiv_cml2cmos.spice
 .include lib/core_bench.inc

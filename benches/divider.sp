@@ -5,7 +5,7 @@ terdiv whole divider at 2.7 GHz
 
 .control
 .include lib/top_control.ctl
-save v(xdut.mc) v(xdut.xcore.mc_n)
+save v(vdd) v(xdut.pclk) v(fout) v(sel0) v(sel1) v(sel2) v(sel3) v(xdut.mc) v(xdut.xcore.mc_n)
 .include lib/calibrate.ctl
 
 * counter in control of mc at the calibrated code; the frame after power-up is passed over

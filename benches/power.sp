@@ -19,8 +19,7 @@ alterparam code = $code_cal
 alterparam freq = 2.45e9
 alterparam amp = 0.2
 alterparam held = 0
-save vsense_core#branch vsense_conv#branch vsense_dac#branch vsense_count#branch vrcopy#branch
-save v(xdut.xcore.mc_p) v(xdut.xcore.mc_n)
+save v(vdd) v(xdut.pclk) v(fout) v(sel0) v(sel1) v(sel2) v(sel3) vdd#branch v(xdut.xcore.mc_p) v(xdut.xcore.mc_n) vsense_core#branch vsense_conv#branch vsense_dac#branch vsense_count#branch vrcopy#branch
 reset
 let t_in_v = 1/2.45e9
 let t_stop_v = 2.1*256*t_in_v

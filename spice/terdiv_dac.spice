@@ -43,11 +43,13 @@ xvcasp vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 p
 * at every resistor corner
 xrise_cascode rise_ref iref rise_mid vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ wide, keeps 0.1 V across xrise at ss and -40 C
 xrise rise_mid iref rise_source vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ weak inversion, 11 uA at 27 C
-xrise_res rise_source vss vss sky130_fd_pr__res_high_po w=0.69 l=34 $ 17 kohm
+xrise_res1 rise_source rise_split vss sky130_fd_pr__res_high_po w=0.69 l=16.44 $ 17 kohm as two segments interleaved with xflat_res; each segment adds a contact head, hence 16.44 and not 17
+xrise_res2 rise_split vss vss sky130_fd_pr__res_high_po w=0.69 l=16.44
 xrise_ref vdd rise_ref vcasp rise_ref terdiv_dac_source units=1
 xrise_out vdd rise_ref vcasp nunit terdiv_dac_source units=2 $ twice the rising current into the unit diode
 xflat nunit iref flat_source vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ lvt at l=2, rises 6 % from -40 to 125 C
-xflat_res flat_source vss vss sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, 9.3 uA at -40 C against 19.4 uA from xrise_out
+xflat_res1 flat_source flat_split vss sky130_fd_pr__res_high_po w=0.69 l=19.44 $ 20 kohm, 9.3 uA at -40 C against 19.4 uA from xrise_out
+xflat_res2 flat_split vss vss sky130_fd_pr__res_high_po w=0.69 l=19.44
 
 * unit diode, four sink units, 2.5 uA a unit at -40 C
 xunit_cascode nunit nunit unit_mid vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ equal to the reference diode
@@ -81,9 +83,4 @@ xspill spill spill vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.1
 xfixed vdd pfix vcasp i_fixed terdiv_dac_source units=12
 xconv vdd pfix vcasp i_conv terdiv_dac_source units=4
 
-* wire estimates
-csum sum vss 30f $ wire estimate, tail mirror gates and five sink drains
-cnunit nunit vss 30f $ wire estimate, 27 sink gates
-cpfix pfix vss 20f $ wire estimate
-ciref iref vss 20f $ wire estimate
 .ends terdiv_dac

@@ -76,6 +76,8 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **A fit code that divides nothing.** Under the DAC fault at ss_cold and ff_cold the lowest fit code (code 0) divided no frequency from 0.79 to 3.5 GHz at 200 mV, and the bench stopped without a figure. The low fit code is now the first from five below the calibrated one that divides 1.5 GHz by 4.
 
+**Failing state fitted with no input.** The model's failing prescaler ran at a rate taken from one core run with no input (668 MHz at tt, 133.6 counts a window against a target of 135), so the logic on the model passed single windows at failing codes and calibration_cycles counted them (342 at tt). At ff_cold the run with no input saw no edge and wrote 0. With 2.7 GHz at 200 mV applied, held and derated, the failing codes divide by 5 or mix periods of 4 and 5 (108 to 124 counts). The rate is now measured that way at the two codes below the lowest passing one over a 200 ns window, and a run with no edge gives no figure unless its output stands still. tt now needs 246 cycles.
+
 ## Benches
 
 **ngspice control-language redirection.** `<` and `>` inside `let` and `if` redirect output to files, so a comparison wrote a file and returned garbage. The control fragments use lt, gt, le and ge.
@@ -89,6 +91,8 @@ Each entry is a failure met while building the divider, with its cause and fix.
 **Narrow low-frequency edge of the window.** The first sweep of least amplitude failed tt and ff_cold at 0.5 GHz even at 300 mV. A 0.75 GHz point showed tt dividing at 73 mV there and ff_cold not at all. At 0.5 GHz tt divides by 3 and ff_cold's prescaler output stops toggling.
 
 **A later save replaces the earlier one.** A second `save` in a deck dropped v(vdd) from the saved vectors, and the threshold expression failed. Every save line now lists all the vectors that the fragments after it read.
+
+**Conditions on words that are no numbers.** An ngspice `if` on a variable that holds a word that is no number only warns and evaluates false. A garbled resolution made the edge search close on its two unsimulated ends, and a garbled step count made the amplitude search report its pass end. Every numeric input of the searches is now read once through `let`, which stops the run.
 
 ## Converter and counter
 
