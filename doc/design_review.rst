@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. Each finding is a concrete failing case worked through the plan, and the table keeps it with its fix and the test or run that covers it. A second reading of the plan and the specification gave two more cases, S1 and S2, and each was then checked by a short simulation. The first cut was then reviewed on its netlists and runs (C1 to C6), and the plan that changed after it (temperature tracking, layout of the core, the model) was reviewed again (D1 to D6).
+The plan was reviewed before any circuit existed. Each finding is a concrete failing case worked through the plan, and the table keeps it with its fix and the test or run that covers it. A second reading of the plan and the specification gave two more cases, S1 and S2, and each was then checked by a short simulation. The first cut was then reviewed on its netlists and runs (C1 to C6), and the plan that changed after it (temperature tracking, layout of the core, the model) was reviewed again (D1 to D6). The design with every row met was reviewed again on a clean clone, with probe decks on the extracted core and mutations of the measurement code (E1 to E8), and the plan for drawing the DAC and converter and cutting power was read apart from it (G1 to G5).
 
 .. list-table::
    :header-rows: 1
@@ -153,3 +153,94 @@ Changed plan
      - One latch cell placed six times cannot match both the plain latch and the merged latch.
      - Two latch cells of one outline, pin order and output wiring.
      - LVS of the core in the core configuration.
+
+Signed-off design
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - The model's failing prescaler ran free at one rate measured with no input. At tt that rate gave 133.6 counts a window against a target of 134 to 136, so the logic on the model passed single windows at failing codes, which the transistors never do. With 2.7 GHz at 200 mV applied, held and derated, failing codes divide by 5, mix 4 and 5, or stop.
+     - The model's failing rate is measured on the core with the input applied, held and derated, at the two codes below the lowest passing one, and the lower code stands for every code below. A run that sees no edge gives no figure unless its output stands still over the whole window.
+     - Row calibration_failing_margin (calibration bench, every corner), 3 counts or more outside target plus or minus 1. calibration_cycles from the model fitted that way. The make test cases on the failing rate (a steady train, a train that starts or stops, no edge, a probe at one rail) and on the fit's failing rate at the two codes.
+   * - E2
+     - high
+     - Five mutations of the measurement code on a copy left make test passing: gamma's sign in the fit, a margin of two codes in the bench calibration, the edge search reporting its failing end, the failing rate doubled, and the amplitude search reporting its failing point.
+     - Known-answer tests of the fit codes at both ends of the range, the fit solve on synthetic points, the failing rate, the code bisection, the amplitude search and the edge search on a stub with a known boundary, in both orders, with missing and garbled inputs.
+     - make test. Each of the five mutations, applied to a copy of the project, fails it: 4, 6, 8, 6 and 7 of the 138 tests in the order above.
+   * - E3
+     - medium
+     - divide_256 and divide_271 passed on one output period, because a missing period was only echoed.
+     - A period that the run does not close is printed as zero input periods less the expected count, which fails the row.
+     - The make test cases on output_periods.ctl with one, none and a channel period not closed.
+   * - E4
+     - medium
+     - The model accepted a parameter file without gamma and used 0.
+     - gamma is a required parameter.
+     - The refusal case tests/cases/model_no_gamma.params in make test.
+   * - E5
+     - medium
+     - At ff, 125 C and 1.62 V with low passives the input stage's loaded gain fell to about 2.0, and 20 fixed seeds needed up to 103.75 mV by 5. This crossing ran only outside CI.
+     - Rows of the project's own at that crossing with 20 fixed-seed samples. i_fixed comes from a copy of the DAC's flat Widlar stage, so it scales as the inverse of the res_high_po loads and gm times R holds over the passive corner.
+     - Rows sensitivity_hot_fast_by4 and sensitivity_hot_fast_by5, every sample.
+   * - E6
+     - low
+     - Power at tt was 8.83 mW, of which the MC shifter drew 1.06 mW and the converter 1.43 mW.
+     - The shifter at a quarter of its tail with a pfet pull-up on mc_n, and the converter at half its standing current.
+     - Row supply_power, with the split by block printed by the power bench (core_mw, shift_mw, conv_mw, dac_mw, count_mw).
+   * - E7
+     - low
+     - The bench calibration never simulated code 15, the README and datasheet named no commit or date for their figures, and the layout fault's header claimed a DRC result that its run does not check.
+     - Code 15 is simulated where the search reaches it, the documents name the commit and date of their run, and the header states only that LVS of the drawn core fails.
+     - The make test cases of the code bisection, the README and datasheet, and tests/faults/latch_tail_via.patch.
+   * - E8
+     - low
+     - The input-stage fragment printed the sum of the two clocks as clock_cm, twice the common mode.
+     - clock_cm is the mean of the two clocks.
+     - benches/lib/input_stage.ctl and the clock_cm figure of the sensitivity bench, 0.5 to 0.6 V below the supply.
+
+Plan for the drawn DAC and converter
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - medium
+     - The MC loop has 1.1 ns at 2.7 GHz for FF2, the converter and FF3's setup, and cutting the converter's and the shifter's current could each add a few hundred ps that only divide_271 at ss_cold would see.
+     - Print the converter's delay and the shifter's at every corner, extracted, before and after the cut, and restate the loop from them.
+     - Row conv_delay_ps of the converter's configuration, the shifter delay of the core bench (shift_delay_ps), mc_loop_ps of the divider bench, and divide_271 at ss_cold.
+   * - G2
+     - medium
+     - While hold4 is high the prescaler's swing is about 0.8 of the released one, and a converter with less current was benched only at released swings. FF3's mc_n high level with a larger shifter load keeps half the held swing less a larger kick.
+     - The converter's row runs at the least held swing at the lowest passing code, and mc_margin takes its high level held at that code and its low level released, both at 2.7 GHz and 200 mV.
+     - Row conv_duty_pct of the converter's configuration, and mc_margin in the core configuration, every corner.
+   * - G3
+     - low
+     - hold4's fall releases MC and the derate unit on one edge, and only a code step's settling had been measured, on the schematic.
+     - The DAC's own configuration measures i_tail's settling after each code step, the 7 to 8 carry included, and after hold4 falls.
+     - Row dac_settling of the DAC's configuration, within 1 % in 50 ns at every corner, on the extraction.
+   * - G4
+     - medium
+     - The drift rows run without mismatch and the mismatch rows at one temperature, so a die whose temperature ratio r is moved by mismatch in the Widlar stage would be seen by no row.
+     - The Widlar devices are drawn with their centroid on the reference diode's, and r is judged over 20 fixed seeds against the window common to the three processes.
+     - Row dac_temperature_ratio of the DAC's configuration, 1.40 to 1.73 in every sample, on the extraction.
+   * - G5
+     - medium
+     - E1 to E4 repair rows of the specification itself (calibration_cycles, calibration_divides and the divide rows), not work beyond it.
+     - E1 to E4 come first, ahead of the power and layout work.
+     - As E1 to E4.

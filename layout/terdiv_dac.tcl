@@ -152,6 +152,7 @@ set xright [expr {[ncol [expr {$ncount - 1}]] + 4.4}]
 set x_iref [expr {[ncol 17] + 4.2}]
 set x_nunit [expr {[ncol 18] + 4.2}]
 set x_riseref [expr {[ncol 19] + 4.2}]
+set x_fixedref [expr {[ncol 20] + 4.2}]
 
 # zone heights; the widlar stages are split into halves mirrored about the reference
 # diode's centroid, one below the sink array and one above it
@@ -169,7 +170,7 @@ set yl0 [expr {$yjog + 3.6}]
 
 # bus of horizontal lines, drawn once the right edge is known; iref lies between the ring
 # and vss, away from the code lines that would kick it
-set lines {iref vss code3_b code3 code2_b code2 code1_b code1 code0_b code0 hold4_b hold4 i_conv i_fixed derate i_tail nunit rise_ref vcasp pfix sum vdd}
+set lines {iref vss code3_b code3 code2_b code2 code1_b code1 code0_b code0 hold4_b hold4 i_conv i_fixed derate i_tail nunit rise_ref fixed_ref vcasp pfix sum vdd}
 set k 0
 foreach net $lines {
   set tracks(lines,$net) [expr {$yl0 + 0.8 * $k}]
@@ -177,14 +178,16 @@ foreach net $lines {
 }
 set yp0 [expr {$yl0 + 0.8 * [llength $lines] + 0.6}]
 
-# resistors, abba, below the array
+# resistors, abccba, below the array
 set yres 13.0
 set xres [expr {$xc - 16.0}]
-place ra1 res_high_po_0p69 [expr {$xres - 6.0}] $yres l 16.44 guard 0
-place rb1 res_high_po_0p69 [expr {$xres - 4.0}] $yres l 19.44 guard 0
+place ra1 res_high_po_0p69 [expr {$xres - 10.0}] $yres l 16.44 guard 0
+place rb1 res_high_po_0p69 [expr {$xres - 8.0}] $yres l 19.44 guard 0
+place rc1 res_high_po_0p69 [expr {$xres - 6.0}] $yres l 19.44 guard 0
+place rc2 res_high_po_0p69 [expr {$xres - 4.0}] $yres l 19.44 guard 0
 place rb2 res_high_po_0p69 [expr {$xres - 2.0}] $yres l 19.44 guard 0
 place ra2 res_high_po_0p69 $xres $yres l 16.44 guard 0
-foreach name {ra1 rb1 rb2 ra2} {
+foreach name {ra1 rb1 rc1 rc2 rb2 ra2} {
   foreach side {1 -1} {
     lassign [rend $name $side] x y
     set end($name,$side) [list $x $y]
@@ -192,19 +195,23 @@ foreach name {ra1 rb1 rb2 ra2} {
 }
 set x_risesource [lindex $end(ra1,1) 0]
 set x_flatsource [lindex $end(rb1,1) 0]
+set x_fixsource [lindex $end(rc1,1) 0]
 set x_risemid [expr {$xc + 8.0}]
 
 # one half of the widlar stages, the cascode nearest the array; its nets leave on metal4
-proc widlar {tag yflat yrise ycasc} {
-  global xc x_iref x_nunit x_riseref x_risesource x_flatsource x_risemid
-  device flat$tag nfet_01v8_lvt $xc $yflat 5 2 1 1 0
+# the flat stage and its copy stand side by side and swap sides between the halves, and the
+# right one has its straps 1.8 um off centre, clear of the left one's straps running over it
+proc widlar {tag side yflat yrise ycasc} {
+  global xc x_iref x_nunit x_riseref x_fixedref x_risesource x_flatsource x_fixsource x_risemid
+  device flat$tag nfet_01v8_lvt [expr {$xc + 2.0 * $side}] $yflat 5 2 1 1 0
+  device fix$tag nfet_01v8_lvt [expr {$xc - 2.0 * $side}] $yflat 5 2 1 1 0
   device rise$tag nfet_01v8 $xc $yrise 5 0.5 8 1 0
   device risec$tag nfet_01v8_lvt $xc $ycasc 5 0.5 16 1 0
 
   # gates to the iref riser
   set gates {}
   set xgate [gx rise$tag 4]
-  foreach {name finger} [list flat$tag 0 rise$tag 4 risec$tag 8] {
+  foreach {name finger} [list flat$tag 0 fix$tag 0 rise$tag 4 risec$tag 8] {
     set bar [gatebar $name 1]
     set xf [gx $name $finger]
     wire metal1 0.26 $xf [expr {$bar - 0.1}] $xf [expr {$bar + 0.6}]
@@ -212,17 +219,22 @@ proc widlar {tag yflat yrise ycasc} {
     wire metal3 0.3 $xf [expr {$bar + 0.6}] $xgate [expr {$bar + 0.6}]
     lappend gates [expr {$bar + 0.6}]
   }
-  wire metal3 0.3 $xgate [lindex $gates 0] $xgate [lindex $gates 2] $x_iref [lindex $gates 2]
-  via3 $x_iref [lindex $gates 2]
+  wire metal3 0.3 $xgate [lindex $gates 0] $xgate [lindex $gates end] $x_iref [lindex $gates end]
+  via3 $x_iref [lindex $gates end]
 
   # sources and drains
-  strap flat$tag 0 [expr {$yflat - 1.0}] $x_flatsource [sx flat$tag 0]
-  strap flat$tag 1 [expr {$yflat + 1.0}] [sx flat$tag 1] $x_nunit
+  set flat_offset [expr {$side > 0 ? 1.8 : 1.0}]
+  set fix_offset [expr {2.8 - $flat_offset}]
+  strap flat$tag 0 [expr {$yflat - $flat_offset}] $x_flatsource [sx flat$tag 0]
+  strap flat$tag 1 [expr {$yflat + $flat_offset}] [sx flat$tag 1] $x_nunit
+  strap fix$tag 0 [expr {$yflat - $fix_offset}] $x_fixsource [sx fix$tag 0]
+  strap fix$tag 1 [expr {$yflat + $fix_offset}] [sx fix$tag 1] $x_fixedref
   strap rise$tag 0 [expr {$yrise - 1.0}] $x_risesource [sx rise$tag 8]
   strap rise$tag 1 [expr {$yrise + 1.0}] [sx rise$tag 1] $x_risemid
   strap risec$tag 0 [expr {$ycasc - 1.0}] [sx risec$tag 0] $x_risemid
   strap risec$tag 1 [expr {$ycasc + 1.0}] [sx risec$tag 1] $x_riseref
-  foreach {x y} [list $x_flatsource [expr {$yflat - 1.0}] $x_nunit [expr {$yflat + 1.0}] \
+  foreach {x y} [list $x_flatsource [expr {$yflat - $flat_offset}] $x_nunit [expr {$yflat + $flat_offset}] \
+      $x_fixsource [expr {$yflat - $fix_offset}] $x_fixedref [expr {$yflat + $fix_offset}] \
       $x_risesource [expr {$yrise - 1.0}] $x_risemid [expr {$yrise + 1.0}] $x_riseref [expr {$ycasc + 1.0}]] {
     via2 $x $y
     via3 $x $y
@@ -231,28 +243,33 @@ proc widlar {tag yflat yrise ycasc} {
   wire metal3 0.3 $x_risemid [expr {$yrise + 1.0}] $x_risemid [expr {$ycasc - 1.0}]
 }
 
-widlar l [expr {$yref - 39.5}] [expr {$yref - 31.5}] [expr {$yref - 23.5}]
-widlar u [expr {$yref + 39.5}] [expr {$yref + 31.5}] [expr {$yref + 23.5}]
-set y_low [expr {$yref - 40.5}]
-set y_high [expr {$yref + 40.5}]
+widlar l 1 [expr {$yref - 39.5}] [expr {$yref - 31.5}] [expr {$yref - 23.5}]
+widlar u -1 [expr {$yref + 39.5}] [expr {$yref + 31.5}] [expr {$yref + 23.5}]
+set y_low [expr {$yref - 41.3}]
+set y_high [expr {$yref + 41.3}]
 
 # halves joined on metal4, resistor tops on metal3
-foreach x [list $x_risesource $x_flatsource $x_risemid] {
+foreach x [list $x_risesource $x_flatsource $x_fixsource $x_risemid] {
   wire metal4 0.6 $x $y_low $x $y_high
 }
-foreach {name y} [list ra1 [expr {$yref - 32.5}] rb1 [expr {$yref - 40.5}]] {
+foreach {name y} [list ra1 [expr {$yref - 32.5}] rb1 [expr {$yref - 41.3}] rc1 [expr {$yref - 40.5}]] {
   via12 {*}$end($name,1)
   wire metal3 0.3 {*}$end($name,1) [lindex $end($name,1) 0] $y
 }
 
-# series joints at the bottom, far ends to the ring
+# series joints at the bottom, the rb pair's on metal2 across the rc ends at the same height
 wire metal1 0.5 {*}$end(ra1,-1) {*}$end(ra2,-1)
-wire metal1 0.5 {*}$end(rb1,-1) {*}$end(rb2,-1)
-foreach name {ra2 rb2} {
+via1 {*}$end(rb1,-1)
+via1 {*}$end(rb2,-1)
+wire metal2 0.4 {*}$end(rb1,-1) {*}$end(rb2,-1)
+wire metal1 0.5 {*}$end(rc1,-1) {*}$end(rc2,-1)
+
+# far ends to the ring
+foreach name {ra2 rb2 rc2} {
   lassign $end($name,1) x y
   wire metal1 0.4 $x $y $x [expr {$ya0 - 1.1}]
 }
-set xw1 [expr {$xres - 9.0}]
+set xw1 [expr {$xres - 13.0}]
 set xw2 [expr {$xc + 16.0}]
 tapring $xw1 [expr {$yref - 43.5}] $xw2 [expr {$ya0 - 0.8}]
 tapring $xw1 [expr {$yb0 + 1.4}] $xw2 [expr {$ywtop + 0.6}]
@@ -390,13 +407,14 @@ set ypm [expr {$yp0 + 33.5}]
 set pcolumns {dummy
   tref tout tref tout tref derate tout tref tout tref tout tref
   dummy
-  fixed fixed conv fixed fixed conv fixed fixed fixref fixed fixed conv fixed fixed conv fixed fixed
+  fixed fixed fixed fixed fixed fixed fixedref fixed fixed fixed fixed fixed fixed conv conv fixref conv conv
   dummy riseout riseref riseout dummy}
 set pcount [llength $pcolumns]
 set pright [expr {[pcol [expr {$pcount - 1}]] + 2.0}]
 set px1 [expr {[pcol 0] - 7.0}]
+# the fixed_ref diode's mid node stays local, as the row has no room for another track
 set k 0
-foreach net {vcasp mid_tref mid_tout mid_derate mid_fixref mid_fixed mid_conv mid_riseref mid_riseout rise_ref pfix sum vdd} {
+foreach net {vcasp mid_tref mid_tout mid_derate mid_fixref mid_fixed mid_conv mid_riseref mid_riseout rise_ref pfix sum vdd fixed_ref} {
   track pbetween $net [expr {$yp0 + 20.0 + 0.8 * $k}] $px1 $pright
   incr k
 }
@@ -407,7 +425,8 @@ array set pnets {
   tout {sum vcasp mid_tout i_tail}
   derate {sum vcasp mid_derate derate}
   fixref {pfix vcasp mid_fixref pfix}
-  fixed {pfix vcasp mid_fixed i_fixed}
+  fixedref {fixed_ref vcasp mid_fixedref fixed_ref}
+  fixed {fixed_ref vcasp mid_fixed i_fixed}
   conv {pfix vcasp mid_conv i_conv}
   riseref {rise_ref vcasp mid_riseref rise_ref}
   riseout {rise_ref vcasp mid_riseout nunit}
@@ -420,8 +439,8 @@ foreach kind $pcolumns {
 
 # gate and cascode tracks down to the lines
 set k 0
-foreach net {vcasp rise_ref pfix sum vdd} {
-  set x [expr {$px1 + 0.6 + 0.9 * $k}]
+foreach net {vcasp rise_ref fixed_ref pfix sum vdd} {
+  set x [expr {$px1 + 0.6 + 0.8 * $k}]
   riser $x [ty pbetween $net] lines $net
   incr k
 }
@@ -455,7 +474,7 @@ rect nwell [expr {$xs0 - 0.4}] [expr {$yp0 - 0.4}] [expr {$xv + 4.0}] [expr {$yi
 ntapring [expr {$xs0 - 0.2}] [expr {$yp0 - 0.2}] [expr {$xv + 3.8}] [expr {$yinvp + 4.5}]
 
 # supplies: rings onto the vdd and vss lines
-set xs [expr {$px1 + 0.6 + 0.9 * 5}]
+set xs [expr {$px1 + 0.6 + 0.8 * 6}]
 via12 $xs [expr {$yp0 + 0.1}]
 riser $xs [expr {$yp0 + 0.1}] lines vdd
 via12 [expr {$xs0 + 0.1}] [expr {$yp0 + 3.0}]
@@ -471,7 +490,7 @@ riser $x [expr {$yb0 + 0.3}] lines vss
 # risers from the widlar stages to the lines, jogged clear of the pmos columns
 set xjog [expr {$pright + 2.0}]
 set k 0
-foreach {x net} [list $x_iref iref $x_nunit nunit $x_riseref rise_ref] {
+foreach {x net} [list $x_iref iref $x_nunit nunit $x_riseref rise_ref $x_fixedref fixed_ref] {
   set ystep [expr {$yjog + 2.4 - 1.2 * $k}]
   wire metal4 0.6 $x $y_low $x $ystep $xjog $ystep $xjog [ty lines $net]
   via3 $xjog [ty lines $net]

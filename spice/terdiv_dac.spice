@@ -29,7 +29,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 xref_cascode iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ 4 x sink cascode
 xref_mirror ref_mid iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 $ 4 x sink mirror
 
-* fixed pmos gate, 10 uA
+* converter bias gate, 10 uA
 xfix_sink vdd vss iref vdd vss pfix terdiv_dac_sink units=4
 xfix_ref vdd pfix vcasp pfix terdiv_dac_source units=1
 
@@ -79,8 +79,15 @@ xpass_p i_tail hold4 derate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1
 xdrop derate hold4 spill vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches xpass_n
 xspill spill spill vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the idle unit near the i_tail level
 
-* fixed outputs, 12 and 4 source units at 10 uA
-xfixed vdd pfix vcasp i_fixed terdiv_dac_source units=12
+* input stage bias from a copy of the flat widlar stage, so that i_fixed scales as 1 / R of the
+* res_high_po loads and the input stage gain holds at low passives and 125 C
+xfix_flat fixed_ref iref fixed_source vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ equal to xflat
+xfix_res1 fixed_source fixed_split vss sky130_fd_pr__res_high_po w=0.69 l=19.44 $ equal to xflat_res
+xfix_res2 fixed_split vss vss sky130_fd_pr__res_high_po w=0.69 l=19.44
+xfixed_ref vdd fixed_ref vcasp fixed_ref terdiv_dac_source units=1
+
+* fixed outputs, 12 units of the flat current and 4 of 10 uA
+xfixed vdd fixed_ref vcasp i_fixed terdiv_dac_source units=12
 xconv vdd pfix vcasp i_conv terdiv_dac_source units=4
 
 .ends terdiv_dac

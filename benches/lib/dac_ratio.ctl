@@ -1,7 +1,7 @@
 * i_tail at code 8, hold4 low, at 125 C over -40 C, on one mismatch draw
-* x22 is a finger of xflat in signoff's extraction of the layout; its number follows the layout,
+* x9 is a finger of xflat in signoff's extraction of the layout; its number follows the layout,
 * and one that names no such device voids the run
-set sample_probe = "@m.xdac.x22.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+set sample_probe = "@m.xdac.x9.msky130_fd_pr__nfet_01v8_lvt[delvto]"
 set sample_moved = 0
 alterparam code = 8
 alterparam derated = 0

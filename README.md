@@ -2,7 +2,7 @@
 
 terdiv is the programmable feedback divider of a 2.4 GHz frequency synthesizer on SKY130. It divides the single-ended output of the VCO buffer by any modulus N = 256 + S from 256 to 271, with S set on four pins, and keeps dividing 2.7 GHz from 1.62 to 1.98 V and from -40 to 125 C. A CML 4/5 prescaler runs at the input frequency. Its loop flip-flops FF1 and FF3 take their NOR and AND gates as parallel input devices beside one mid-swing reference device, so every latch is three devices high at 1.62 V. A TSPC and static ripple counter, a 4-bit swallow counter, a tail-current DAC and a power-up calibration state machine complete the divider. At power-up the state machine steps the DAC code up from zero until the prescaler divides, then adds one code of margin, so each die runs at the least tail current that divides 2.7 GHz. The DAC's unit current rises with temperature and the search runs with a sixth of the tail current switched off, so the code found at one temperature and supply keeps dividing at every other.
 
-The circuit is designed at transistor level on the sky130A PDK and simulated in ngspice. The input stage and prescaler are drawn as one core by Magic scripts, and every row of the whole divider is simulated on the core's extraction. The merged-gate flip-flop follows the D flip-flop with merged NAND gate of the 2.4 GHz single-ended-input divide-by-256 to 271 divider in 0.35 um CMOS (Microwave and Optical Technology Letters, vol. 48, 2006), section 2.1.
+The circuit is designed at transistor level on the sky130A PDK and simulated in ngspice. The input stage, prescaler and MC shifter are drawn as one core by Magic scripts, the DAC and the converter as two more cells, and every row of the whole divider is simulated on the extractions of all three. The counter is a SPICE netlist with estimated wire loads. The merged-gate flip-flop follows the D flip-flop with merged NAND gate of the 2.4 GHz single-ended-input divide-by-256 to 271 divider in 0.35 um CMOS (Microwave and Optical Technology Letters, vol. 48, 2006), section 2.1.
 
 ```
           +-------------+    clk    +---------------+  q   +----------+ pclk +---------------------+
@@ -77,7 +77,7 @@ The project needs the `signoff` command, which judges every figure against the s
 
 | Command | What it does |
 |---|---|
-| `make layout` | runs the Magic scripts under layout/ and writes build/layout/terdiv_core.gds |
+| `make layout` | runs the Magic scripts under layout/ and writes build/layout/terdiv_core.gds, terdiv_dac.gds and terdiv_cml2cmos.gds |
 | `make extract` | extracts the core with `signoff extract` (layout/extract.toml) and merges the fingers of each parallel group into build/layout/terdiv_core_merged.spice, the netlist that both configurations simulate |
 | `make sim` | runs the whole divider at the typical corner and prints the input periods per output period, for select 0 and select 15 |
 | `make test` | the project's own tests: the calibration logic check in Icarus, the model's equations and parameter reader, the finger merge and the measurement code |
@@ -87,19 +87,19 @@ The project needs the `signoff` command, which judges every figure against the s
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make window` | the least tail current at the four ends at tt, ss_hot and ff_cold, outside CI |
 | `make mismatch100` | 100 fixed-seed mismatch samples of the extracted core at ss_hot, outside CI |
-| `make layout-picture` | draws doc/terdiv_core_layout.png from the core's GDS with KLayout |
+| `make layout-picture` | draws the three layout pictures in doc/ from the GDS files with KLayout |
 | `make plots` | the datasheet's curves (least amplitude against frequency, power against code, code against temperature), outside CI, with matplotlib from PyPI in build/venv |
 
-CI runs `.ci/run`, which calls `make test`, `make layout` and `make extract`, then `signoff run` on signoff/core.toml (the drawn core alone: DRC, LVS, extraction and its rows) and on signoff/terdiv.toml (every row of the whole divider on the core's extraction), and prints signoff/pending. It fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN in either.
+CI runs `.ci/run`, which calls `make test`, `make layout` and `make extract`, then `signoff run` on signoff/core.toml, signoff/dac.toml and signoff/cml2cmos.toml (each drawn cell alone: DRC, LVS, extraction and its own rows) and on signoff/terdiv.toml (every row of the whole divider on the three extractions), and prints signoff/pending. It fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN in any of the four.
 
 ## Blocks
 
 | Cell | File | Content |
 |---|---|---|
 | terdiv_core | spice/terdiv_core.spice, layout/terdiv_core.tcl | input stage (spice/terdiv_input.spice, layout/terdiv_input.tcl), prescaler (spice/terdiv_prescaler.spice, spice/terdiv_latch.spice, layout/terdiv_latch.tcl, layout/terdiv_latch_nor.tcl, layout/terdiv_latch_parts.tcl), mc level shifter (spice/terdiv_mc_shift.spice, layout/terdiv_mc_shift.tcl) |
-| terdiv_cml2cmos | spice/terdiv_cml2cmos.spice | three-mirror comparator and two clock inverters |
+| terdiv_cml2cmos | spice/terdiv_cml2cmos.spice, layout/terdiv_cml2cmos.tcl | three-mirror comparator and two clock inverters |
 | terdiv_counter | spice/terdiv_counter.spice | ripple counter (spice/terdiv_tspc.spice, spice/terdiv_msff.spice), swallow counter and mc logic (spice/terdiv_gates.spice) |
-| terdiv_dac | spice/terdiv_dac.spice | temperature-rising unit current, binary-weighted current-steering DAC with the calibration derate, i_tail, i_fixed and i_conv |
+| terdiv_dac | spice/terdiv_dac.spice, layout/terdiv_dac.tcl | temperature-rising unit current, binary-weighted current-steering DAC with the calibration derate, i_tail, i_fixed from a flat Widlar stage, and i_conv |
 | terdiv | spice/terdiv.spice | the four cells, included by the top-level benches |
 | calibration | rtl/calibration.sv | calibration state machine |
 
@@ -120,6 +120,18 @@ The core is 183 by 127 um, and signoff gives its area as 23,100 um2. The six lat
 | i_fixed | metal2 | left of the input stage |
 | mc | metal3 | top edge |
 | q_p, q_n | metal2 | right edge |
+
+## Layout of the DAC
+
+![terdiv_dac layout](doc/terdiv_dac_layout.png)
+
+The DAC is 259.0 by 151.3 um. The sink units of the two nmos diodes (reference and unit, four each), of the base (12) and of the code branches (1, 2, 4 and 8) stand in one row of 35 columns, each a mirror (l = 4 um) under its self-cascode (l = 2 um), with a dummy column at each end. Every branch is spread symmetrically about the centre column, which holds bit 0, so the centroids of the base, the four code branches and both diodes coincide. The converter's sink units and the cascode bias unit stand beyond the right dummy. The Widlar stages are split into halves above and below the sink row, mirrored about the reference diode's centroid, and the flat stage of the unit current and its copy for i_fixed sit side by side and swap places between the halves. The six resistor segments (17, 20 and 20 kohm in two segments each) lie side by side below the array in the order a b c c b a. The pmos source units form one row above a bus of horizontal lines: the tail mirror's 6 reference, 5 output and 1 derate units interleaved, then the 12 i_fixed outputs with their diode in the middle, the 4 i_conv outputs with theirs, and the rising-current mirror, with dummies between the groups. Current switches, code inverters and the derate steering stand in a row between the bus and the sink array, right of the upper Widlar half, and every port is a line of the bus on metal2 at the right edge.
+
+## Layout of the converter
+
+![terdiv_cml2cmos layout](doc/terdiv_cml2cmos_layout.png)
+
+The converter is 24.0 by 40.1 um, drawn with single-finger devices so that each group interleaves. From the bottom: the tail mirror (two bias units among the ten tail units, dummies at the ends), the input pair in ABBA with dummies, the four pmos mirror devices interleaved about the middle in one row, the nmos output mirror beside the inverters' nmos, and the inverters' pmos in a well of their own. The comparator node stays short because its capacitance sets most of the delay. q_p, q_n and i_conv enter on metal2 at the left edge, pclk leaves on metal2 at the right, and vdd and vss are metal1 rails at the top and bottom.
 
 ## Ports
 

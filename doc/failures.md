@@ -78,6 +78,8 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **Failing state fitted with no input.** The model's failing prescaler ran at a rate taken from one core run with no input (668 MHz at tt, 133.6 counts a window against a target of 135), so the logic on the model passed single windows at failing codes and calibration_cycles counted them (342 at tt). At ff_cold the run with no input saw no edge and wrote 0. With 2.7 GHz at 200 mV applied, held and derated, the failing codes divide by 5 or mix periods of 4 and 5 (108 to 124 counts). The rate is now measured that way at the two codes below the lowest passing one over a 200 ns window, and a run with no edge gives no figure unless its output stands still. tt now needs 246 cycles.
 
+**Input stage gain at ff, 125 C and 1.62 V with low passives.** i_fixed was mirrored from a fixed 10 uA gate, so at low passives the load resistors fell while the tail stayed put, and heat lowered gm as well. The loaded gain there fell to about 2.0, and sample 10 of the 20 fixed-seed samples needed 115 mV to divide by 5 against 110. i_fixed now comes from a copy of the DAC's flat Widlar stage, whose current scales as the inverse of the same res_high_po, so gm times R holds over the passive corner. The 20 samples then gave 62.5 to 88.75 mV by 4 and 70 to 100 mV by 5 on the schematic DAC.
+
 ## Benches
 
 **ngspice control-language redirection.** `<` and `>` inside `let` and `if` redirect output to files, so a comparison wrote a file and returned garbage. The control fragments use lt, gt, le and ge.
@@ -105,6 +107,10 @@ Each entry is a failure met while building the divider, with its cause and fix.
 **No operating point for the whole divider at ss_hot.** At 125 C the top level failed gmin and source stepping, fell back to a transient operating point and did not finish within 12 minutes. The core-level decks converged. A 1 Gohm shunt from every node to ground (ngspice option rshunt, set for every simulation in the sign-off configuration) lets source stepping complete; it loads a TSPC storage node by less than 2 nA.
 
 **Mismatch draw compared against six digits.** The mismatch deck compares one device's threshold shift in every transient with its first value, which ngspice keeps as text of six significant digits. A relative tolerance of 1e-6 then flagged 3 of 20 samples as moved. The tolerance is now 1e-4, far below the spread between samples.
+
+**Converter duty cycle near its limit at ss_cold.** The comparator output spans about 0.1 to 1.5 V at ss_cold, and the first clock inverter (2:1) tripped near 0.4 V, so the slow falling edge stretched pclk high to 59.8 % at 675 MHz at the least held swing. The first inverter is now 4:1, which moves the trip point up. With the converter at half its standing current (0.44 mA at tt against 0.82 mA), the duty cycle is 54.0 % on the schematic and 56.7 % on the extraction at ss_cold.
+
+**Converter delay on the extraction.** After the cut the converter took 292 to 347 ps from q_p falling to pclk rising on the schematic, and 373 to 502 ps on its extraction (ss_hot the slowest), against 212 to 299 ps before the cut. Its wiring carries 117 fF in a 963 um2 cell. The extracted figure still fits the 520 ps left of the MC loop at 2.7 GHz, so the delay is printed and held by its own row.
 
 ## Layout
 
@@ -137,3 +143,23 @@ Each entry is a failure met while building the divider, with its cause and fix.
 **Less clock load raised the input capacitance.** With 20 fF of clock coupling removed, the input stage gain at 2.45 GHz rose and the Miller capacitance at gin with it, so cin at ss_cold went from 61.8 to 63.6 fF. Shorter gin and gref rails brought it to 61.6 fF.
 
 **fin on the top plate hardly lowers cin.** The 800 fF coupling capacitor is much larger than the load on gin, so the bottom plate's 11 fF reaches fin at about 0.9 of its value whichever plate fin is on.
+
+**Tcl procedures named after existing commands.** The first DAC script defined procedures named switch and drop, and the script failed in Magic, since switch is a Tcl command and the redefinition replaced it for every script that Magic runs. The procedures now have names that no Tcl or Magic command uses.
+
+**Device centre moved by one-sided gate contacts.** The generator centres a device on its bounding box, and a gate contact on one side only makes that box taller on that side, so devices with their contacts on one side sat 0.155 um (nmos) or 0.095 um (pmos) off their places. The DAC script takes the shift back when it places such a device.
+
+**Metal notches in the DAC.** The first drawing left notches in its metal that broke the kit's width and spacing rules, and the wiring was redrawn without them.
+
+**Taps too far from the DAC devices.** Devices of the Widlar zone and of the pmos rows lay more than 15 um from a substrate or well tap (LU.2, LU.3). A tap strip on local interconnect now runs between the lower rising stage and its cascode, and another above the pmos cascodes.
+
+**Ring contacts too close.** Contact rows that met at a tap ring's corners were closer than the contact spacing. The ring procedure now stops each side's contacts 0.3 um short of the corners.
+
+**Open cascode fingers.** Cascode fingers of the first sink array had no connection to their output track, and LVS failed. Each finger now reaches its track.
+
+**derate shorted to hold4.** A wire of the derate steering touched hold4, and LVS merged the two nets. It was rerouted.
+
+**Settling slowed by a kicked iref.** The iref line first ran beside code3_b, each code step coupled into the reference gate, and i_tail took 85.6 ns to settle within 1 %. With iref moved between the tap ring and vss, away from the code lines, it settles in 13.8 ns at tt.
+
+**Trapezoidal ringing in the settling deck.** With trapezoidal integration the sense source's current rang for over 100 ns after hold4 fell while every node had settled. The settling deck integrates with gear.
+
+**Metal3 spacing at the top pmos track.** A track added at the top of the pmos row's bundle first moved vdd up, so the vdd via landing of each dummy column sat 0.1 um from the mirror drain's landing on metal3 (met3.2). The new fixed_ref track takes the top place instead, and since only gates tap it, through via1, no metal3 landing comes near the drain vias.
