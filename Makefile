@@ -54,12 +54,14 @@ layout:
 	test -s build/layout/terdiv_dac.gds
 	test -s build/layout/terdiv_cml2cmos.gds
 
-# the core's extraction with its fingers merged, the netlist that both configurations
-# simulate; signoff extract stops where the layout does not match the schematic
+# the core's and the DAC's extractions with their fingers merged, the netlists that the
+# configurations simulate; signoff extract stops where a layout does not match its schematic
 extract:
-	rm -f build/layout/terdiv_core_merged.spice
+	rm -f build/layout/terdiv_core_merged.spice build/layout/terdiv_dac_merged.spice
 	signoff extract layout/extract.toml terdiv_core
 	tclsh layout/merge_fingers.tcl build/extracted/terdiv_core.spice build/layout/terdiv_core_merged.spice
+	signoff extract layout/extract.toml terdiv_dac
+	tclsh layout/merge_fingers.tcl build/extracted/terdiv_dac.spice build/layout/terdiv_dac_merged.spice
 
 # pictures of the drawn cells for the documents, outside CI
 layout-picture: layout

@@ -3,8 +3,9 @@ terdiv core mismatch sample at 2.7 GHz
 
 .control
 .include lib/core_control.ctl
-* a device of the converter, which stays a schematic, since extraction renames the core's devices
-set sample_probe = "@m.xconv.xtail.msky130_fd_pr__nfet_01v8[delvto]"
+* x11 is a finger of the converter's tail mirror in signoff's extraction of the layout; its number
+* follows the layout, and one that names no such device voids the run
+set sample_probe = "@m.xconv.x11.msky130_fd_pr__nfet_01v8[delvto]"
 set sample_moved = 0
 .include lib/calibrate.ctl
 

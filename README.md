@@ -172,7 +172,7 @@ Every bench finds its own calibrated code first. With hold4 high (derated), 2.7 
 | core (signoff/core.toml) | drawn core with the DAC and converter schematics | 4 corners | core_divides, margin_high_mv, margin_low_mv, mc_margin_mv |
 | need (benches/crossings.toml) | core with a bench tail current | make window | need at the four ends |
 
-The sensitivity and fmax searches simulate both ends of their range, and where the failing end still divides they move it (halving the amplitude, or a quarter more frequency) until a failure is seen, so each figure is a measured least amplitude or highest frequency, printed with the failing point beside it. The mismatch deck reads the threshold shift of one converter device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die. The calibration and model_fmax benches fit the model at their corner from the same core runs (benches/scripts/model_fit.tcl): the bench rule's bisection gives the calibrated code c, and the highest divide frequency at 200 mV at three codes at least two away from c (five and two below, three above, so that the derated current at which the search decides lies inside the fit) gives the fit, with the least amplitude at 2.45 GHz and the free-running frequency with no input. The calibration bench then runs the logic on the model at 2.7 GHz and 200 mV with target 135, checks the core by 4 and by 5 at the code that the logic chose, and prints whether that code equals the bisection's. A core that divides at no code the bisection tries gives divides = 0 and no model. model_fmax compares the model's highest divide frequency at c with the core's, found by the same search.
+The sensitivity and fmax searches simulate both ends of their range, and where the failing end still divides they move it (halving the amplitude, or a quarter more frequency) until a failure is seen, so each figure is a measured least amplitude or highest frequency, printed with the failing point beside it. The mismatch deck reads the threshold shift of one converter device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die. The calibration and model_fmax benches fit the model at their corner from the same core runs (benches/scripts/model_fit.tcl): the bench rule's bisection gives the calibrated code c, and the highest divide frequency at 200 mV at three codes at least two away from c (five and two below, three above, so that the derated current at which the search decides lies inside the fit) gives the fit, with the least amplitude at 2.45 GHz. The failing state comes from the prescaler output's rate at the two codes below the lowest passing one, held and derated with 2.7 GHz at 200 mV applied, over the 200 ns in which the logic counts a window (benches/lib/failing_rate.ctl). A run with no edge gives no figure unless the output stands still over that span. The calibration bench also prints the window count of the highest failing code and its distance outside target plus or minus 1 (calibration_failing_margin). The calibration bench then runs the logic on the model at 2.7 GHz and 200 mV with target 135, checks the core by 4 and by 5 at the code that the logic chose, and prints whether that code equals the bisection's. A core that divides at no code the bisection tries gives divides = 0 and no model. model_fmax compares the model's highest divide frequency at c with the core's, found by the same search.
 
 ## Model
 
@@ -182,7 +182,7 @@ model/terdiv_model.sv is a real-number model of the core and its tail DAC. At ea
     fmax    = fmax_fit x exp(alpha x + gamma x^2) x (amplitude / 0.2)^beta,  x = ln(units / (12 + code_fit))
     divides = amplitude >= amp_floor and fmin <= frequency <= fmax
 
-While it divides, pclk runs at fin / 4, or fin / 5 where the swallow counter sets mc, and the ripple and swallow counters give div32 and fout. While it fails, the prescaler runs free at free_hz and div32 miscounts as on silicon. The parameters are read from a file of `name = value` lines given by +model_params; benches/scripts/model_fit.tcl writes one for each corner, and tests/cases holds the sets of the logic bench and the tests. The model assumes a tail current that rises by one unit for each code, so the DAC fault tests/faults/dac_bits_swapped.patch, which swaps the weights of bits 2 and 3, moves model_agreement by 13 to 19 % on a patched copy.
+While it divides, pclk runs at fin / 4, or fin / 5 where the swallow counter sets mc, and the ripple and swallow counters give div32 and fout. While it fails, pclk runs at the failing rate measured on the core with 2.7 GHz at 200 mV applied, held and derated: fail_low_hz at fail_code_low and every code below it, and fail_high_hz at fail_code_high, the two codes below the lowest passing one. A rate of 0 is a prescaler that stands still. The parameters are read from a file of `name = value` lines given by +model_params; benches/scripts/model_fit.tcl writes one for each corner, and tests/cases holds the sets of the logic bench and the tests. The model assumes a tail current that rises by one unit for each code, so the DAC fault tests/faults/dac_bits_swapped.patch, which swaps the weights of bits 2 and 3, moves model_agreement by 13 to 19 % on a patched copy.
 
 ## Open items
 

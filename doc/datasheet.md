@@ -17,7 +17,7 @@ iref ------->| tail-current DAC              |<------------| calibration logic |
                                                  div32 ---------->^     hold4, done, fail
 ```
 
-The core (input stage, prescaler and MC level shifter) is drawn in Magic. The DAC, converter and counter are transistor-level SPICE cells, and the calibration logic is synthesizable SystemVerilog.
+The core (input stage, prescaler and MC level shifter), the DAC and the converter are drawn in Magic. The counter is a transistor-level SPICE cell, and the calibration logic is synthesizable SystemVerilog.
 
 ## Pins
 
@@ -148,4 +148,14 @@ The derate is 16.6 % of the released tail current, the code step at the highest 
 
 ![terdiv_core layout](terdiv_core_layout.png)
 
-The core measures 183 by 127 um. Its six latches stand in one row, and each clock phase reaches them through its own balanced tree on metal4. The picture is drawn by `make layout-picture`.
+The core measures 183 by 127 um. Its six latches stand in one row, and each clock phase reaches them through its own balanced tree on metal4.
+
+![terdiv_dac layout](terdiv_dac_layout.png)
+
+The DAC measures 259.0 by 151.3 um. Its sink units stand in one common-centroid row with the reference and unit diodes, the Widlar stages are split about the reference diode's centroid, and the pmos source units are interleaved in one row with dummies.
+
+![terdiv_cml2cmos layout](terdiv_cml2cmos_layout.png)
+
+The converter measures 24.0 by 40.1 um, with its input pair in ABBA and its four pmos mirror devices interleaved in one row.
+
+The pictures are drawn by `make layout-picture`.
