@@ -78,7 +78,7 @@ The project needs the `signoff` command, which judges every figure against the s
 | Command | What it does |
 |---|---|
 | `make layout` | runs the Magic scripts under layout/ and writes build/layout/terdiv_core.gds, terdiv_dac.gds and terdiv_cml2cmos.gds |
-| `make extract` | extracts the core with `signoff extract` (layout/extract.toml) and merges the fingers of each parallel group into build/layout/terdiv_core_merged.spice, the netlist that both configurations simulate |
+| `make extract` | extracts the core and the DAC with `signoff extract` (layout/extract.toml) and merges the fingers of each parallel group into build/layout/terdiv_core_merged.spice and terdiv_dac_merged.spice, the netlists that the configurations simulate; signoff extracts the converter itself |
 | `make sim` | runs the whole divider at the typical corner and prints the input periods per output period, for select 0 and select 15 |
 | `make test` | the project's own tests: the calibration logic check in Icarus, the model's equations and parameter reader, the finger merge and the measurement code |
 | `make logic-flow` | the calibration logic through the stock OpenROAD flow on sky130_fd_sc_hd, in build/logic_flow |

@@ -81,7 +81,7 @@ A code that passes one window and fails the next costs 33 cycles more than a pla
 
 ![least amplitude against input frequency](sensitivity_vs_frequency.png)
 
-*Least source amplitude (peak, behind 100 ohm) that divides by 4 and by 5, the larger of the two, against input frequency at the calibrated code, at tt, ss_hot and ff_cold. Crosses mark frequencies that do not divide at 300 mV. Run `make plots`, bench sensitivity_frequency of benches/plots.toml, on the extracted core with the DAC and converter schematics.*
+*Least source amplitude (peak, behind 100 ohm) that divides by 4 and by 5, the larger of the two, against input frequency at the calibrated code, at tt, ss_hot and ff_cold. Crosses mark frequencies that do not divide at 300 mV. Run `make plots`, bench sensitivity_frequency of benches/plots.toml, on the extracted core with the DAC and converter schematics, on the design of commit cf4c300 (2026-12-24), before i_fixed followed the load resistors. It has not been run again since.*
 
 Each point is the least passing amplitude of a bisection between 300 mV and 10 mV, with a failing amplitude at most 9.1 mV below it. At 200 mV the core divides over these input frequencies:
 
@@ -95,13 +95,13 @@ The window common to the three corners is 1.0 to 3.0 GHz. Below it the loop divi
 
 ![supply power against tail code](power_vs_code.png)
 
-*Supply power of the whole divider against the tail code at tt, 2.45 GHz and 200 mV, select 0, averaged over one output period with hold4 low. The dashed line is the calibrated code at tt. Run `make plots`, bench power_code of benches/plots.toml, on the extracted core with the DAC, converter and counter schematics.*
+*Supply power of the whole divider against the tail code at tt, 2.45 GHz and 200 mV, select 0, averaged over one output period with hold4 low. The dashed line is the calibrated code at tt. Run `make plots`, bench power_code of benches/plots.toml, on the extracted core with the DAC, converter and counter schematics, on the design of commit cf4c300 (2026-12-24), before the shifter and converter were cut. It has not been run again since.*
 
 Each code adds 0.236 mW, from 7.64 mW at code 1 to 10.94 mW at code 15, and the calibrated code 6 draws 8.83 mW. At code 0 the divider does not divide 2.45 GHz (304 input periods per output period).
 
 ![calibrated code against temperature](code_vs_temperature.png)
 
-*Calibrated code (bench rule, lowest code that divides 2.7 GHz by 4 at 200 mV with the derate, plus one) against temperature at 1.8 V, for tt, ss with high passives and ff with low passives. Run `make plots`, bench code_temperature of benches/plots.toml, on the extracted core with the DAC and converter schematics.*
+*Calibrated code (bench rule, lowest code that divides 2.7 GHz by 4 at 200 mV with the derate, plus one) against temperature at 1.8 V, for tt, ss with high passives and ff with low passives. Run `make plots`, bench code_temperature of benches/plots.toml, on the extracted core with the DAC and converter schematics, on the design of commit cf4c300 (2026-12-24). It has not been run again since.*
 
 The code moves by at most one step from -40 to 125 C at each process (6 to 7 at tt, 7 to 8 at ss, 5 to 6 at ff), because the unit current rises with temperature. Every code in the sweep leaves at least seven codes below 15.
 

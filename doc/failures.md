@@ -92,7 +92,7 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **Narrow low-frequency edge of the window.** The first sweep of least amplitude failed tt and ff_cold at 0.5 GHz even at 300 mV. A 0.75 GHz point showed tt dividing at 73 mV there and ff_cold not at all. At 0.5 GHz tt divides by 3 and ff_cold's prescaler output stops toggling.
 
-**Benches timed out on the extracted DAC.** With the DAC and converter extracted by signoff in every deck of the divider, the DAC alone brought 306 finger devices and 655 capacitors, and the four sensitivity decks were stopped at their 8-minute limit with eight decks running at once. `make extract` now merges the DAC's fingers as it does the core's (79 devices), and the sensitivity deck at tt took 289 s against 241 s with the DAC's schematic, two decks at once. The transistor benches' time-outs were raised to 14 and 16 minutes, which is room for a loaded host and not a limit on any figure.
+**Benches timed out on the extracted DAC.** With the DAC and converter extracted by signoff in every deck of the divider, the DAC alone brought 306 finger devices and 655 capacitors, and the four sensitivity decks were stopped at their 8-minute limit with eight decks running at once. `make extract` now merges the DAC's fingers as it does the core's (79 devices), and the sensitivity deck at tt took 289 s against 241 s with the DAC's schematic, two decks at once. Even so, with eight runs at once the decks, the calibration and model commands and the logic flow took two to three times as long as alone, and calibration, model_fmax and the logic flow passed their time-outs. The divider's configuration now sets patience = 3, which triples every time-out and limits no figure.
 
 **A later save replaces the earlier one.** A second `save` in a deck dropped v(vdd) from the saved vectors, and the threshold expression failed. Every save line now lists all the vectors that the fragments after it read.
 
