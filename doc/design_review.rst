@@ -142,7 +142,7 @@ Changed plan
      - medium
      - A circuit fault that slows every latch alike moves the model and the transistors together, so no model row would catch it.
      - The model is fitted at codes at least two away from the calibrated code (three where the range allows), and the model fault breaks what the model assumes of the circuit.
-     - The fault tests/faults/dac_bits_swapped.patch swaps the weights of DAC bits 2 and 3. With fit codes five and two below the calibrated code and three above it, model_agreement is missed at every corner (13 to 19 % on a patched copy, and caught by the faults check of every CI run).
+     - The fault tests/faults/dac_bits_swapped.patch swaps the weights of DAC bits 2 and 3. With fit codes five and two below the calibrated code and three above it, model_agreement was missed at every corner (13 to 19 % on a patched copy) while the DAC was a schematic. With the DAC drawn and the drawing patched too, the clean-clone run of commit f98e8cd missed it at tt, ss_hot and ss_cold (14.4 to 17.0 %) but fitted no model at ff_cold, so signoff did not count the fault as caught, and it is listed in signoff/pending.
    * - D5
      - medium
      - A logic bench run on each corner's parameters has no corner and no order after the model bench.
@@ -205,7 +205,7 @@ Signed-off design
      - low
      - The input-stage fragment printed the sum of the two clocks as clock_cm, twice the common mode.
      - clock_cm is the mean of the two clocks.
-     - benches/lib/input_stage.ctl and the clock_cm figure of the sensitivity bench, 0.5 to 0.6 V below the supply.
+     - benches/lib/input_stage.ctl and the clock_cm figure of the sensitivity bench, 0.50 to 0.58 V below the supply in the clean-clone run of commit f98e8cd.
 
 Plan for the drawn DAC and converter
 ------------------------------------

@@ -79,14 +79,9 @@ foreach {name train ratio expected} {
 
 # output periods: the frames after the first edge, less the expected count
 set t_in [expr {1/2.45e9}]
-foreach {name train skip frames less expected} {
-    frames_256 {256 4} 1 2 0 {256 256}
-    frames_271 {271 4} 1 2 0 {271 271}
-    frames_first_skipped {300 1 260 3} 1 2 0 {260 260}
-    error_after_change {256 2 257 2} 2 1 257 {0}
-    error_shows_sign {256 2 255 2} 2 1 257 {-2}
-} {
-    set log [run_fragment periods_$name fout [expand_train $train] $t_in \
+proc periods_case {deck label train skip frames less expected} {
+    global t_in
+    set log [run_fragment $deck fout [expand_train $train] $t_in \
         [list "set t_in = $t_in" "set t_from = 0" "set skip = $skip" "set frames = $frames" "set figure = periods" "set less = $less"] \
         output_periods.ctl {}]
     set got [deck::values $log periods]
@@ -96,7 +91,16 @@ foreach {name train skip frames less expected} {
             set close 0
         }
     }
-    expect "output periods $name" $close "(got '$got', expected $expected)"
+    expect $label $close "(got '$got', expected $expected)"
+}
+foreach {name train skip frames less expected} {
+    frames_256 {256 4} 1 2 0 {256 256}
+    frames_271 {271 4} 1 2 0 {271 271}
+    frames_first_skipped {300 1 260 3} 1 2 0 {260 260}
+    error_after_change {256 2 257 2} 2 1 257 {0}
+    error_shows_sign {256 2 255 2} 2 1 257 {-2}
+} {
+    periods_case periods_$name "output periods $name" $train $skip $frames $less $expected
 }
 
 # a period that the run does not close prints as zero input periods less the expected count, so
@@ -106,17 +110,7 @@ foreach {name train skip frames less expected} {
     none_closed {256 1} 1 2 0 {0 0}
     channel_not_closed {256 1} 0 1 257 {-257}
 } {
-    set log [run_fragment periods_missing_$name fout [expand_train $train] $t_in \
-        [list "set t_in = $t_in" "set t_from = 0" "set skip = $skip" "set frames = $frames" "set figure = periods" "set less = $less"] \
-        output_periods.ctl {}]
-    set got [deck::values $log periods]
-    set close [expr {[llength $got] == [llength $expected]}]
-    foreach value $got want $expected {
-        if {$close && abs($value - $want) > 0.01} {
-            set close 0
-        }
-    }
-    expect "output periods: $name prints a failing figure" $close "(got '$got', expected $expected)"
+    periods_case periods_missing_$name "output periods: $name prints a failing figure" $train $skip $frames $less $expected
 }
 
 # worse of two least amplitudes, in both orders

@@ -19,37 +19,60 @@ iref ---->| tail-current DAC              |<-------------------| calibration log
 
 ## Results
 
-Every figure below is from the `signoff run signoff/terdiv.toml` of .ci/run on a clean clone of this design (SIGNOFF PASS), read from build/signoff/terdiv/spec/values.csv. In every transistor row the core (input stage, prescaler, MC shifter) is its Magic extraction with capacitance, with the fingers of each parallel group merged (`make extract`), and the DAC, converter and counter are their SPICE netlists with estimated wire loads. signoff prints these rows as met on the schematic because three of the four cells are schematics. Rows are the specification's, with the calibrated code of each corner. doc/datasheet.md gives every row with its conditions, source and bench.
+Every figure below is from the clean-clone run of .ci/run on commit f98e8cd on 2026-12-25, read from build/signoff/*/spec/values.csv and the bench logs. In every transistor row of the divider the core (input stage, prescaler, MC shifter) and the DAC are their Magic extractions with capacitance and with the fingers of each parallel group merged (`make extract`), the converter is signoff's own extraction, and the counter is its SPICE netlist with estimated wire loads. signoff still prints the rows as met on the schematic because the counter is a schematic. Rows are the specification's, with the calibrated code of each corner, and doc/datasheet.md gives every row with its conditions and bench.
+
+signoff/core.toml, signoff/dac.toml and signoff/cml2cmos.toml ended SIGNOFF PASS. signoff/terdiv.toml ended SIGNOFF FAIL on two items, one row of the project's own (calibration_code_agrees at ss_cold) and one planted fault (dac_bits_swapped, below). Both were then written into signoff/pending, but the whole run was not made again with them, so no run has yet shown the SIGNOFF OPEN that they should give.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| divide_256 | 255.95 to 256.05 | 256 | 256 | 256 | 256 | extraction |
-| divide_271 | 270.95 to 271.05 | 271 | 271 | 271 | 271 | extraction |
-| channels_typical | -0.05 to 0.05 | 0.00027 at most | | | | extraction |
-| sensitivity_by4 | 110 or less (mV) | 32.5 | 9.92 | 13.75 | 43.75 | extraction |
-| sensitivity_by5 | 110 or less (mV) | 36.25 | 25 | 17.5 | 47.5 | extraction |
-| input_capacitance | 60 or less (fF) | 54.53 | 54.33 | 55.66 | 54.27 | extraction |
-| input_resistance | 2000 or more (ohm) | 8929 | 9138 | 7853 | 9242 | extraction |
-| supply_power | 16 or less (mW) | 8.83 | | | | extraction |
+| divide_256 | 255.95 to 256.05 | 256.0002 | 256.0005 | 256.0002 | 255.99995 | extraction |
+| divide_271 | 270.95 to 271.05 | 271.0004 | 271.0001 | 271.0004 | 271.0001 | extraction |
+| channels_typical | -0.05 to 0.05 | 0.00036 at most | | | | extraction |
+| sensitivity_by4 | 110 or less (mV) | 28.75 | 17.5 | 13.75 | 43.75 | extraction |
+| sensitivity_by5 | 110 or less (mV) | 36.25 | 21.25 | 17.5 | 43.75 | extraction |
+| input_capacitance | 60 or less (fF) | 54.47 | 54.15 | 55.07 | 54.53 | extraction |
+| input_resistance | 2000 or more (ohm) | 9092 | 9674 | 8625 | 9093 | extraction |
+| supply_power | 16 or less (mW) | 7.405 | | | | extraction |
 | calibration_divides | 1 | 1 | 1 | 1 | 1 | extraction |
-| calibration_cycles | 600 or less | 342 | 351 | 351 | 246 | model |
+| calibration_cycles | 600 or less | 246 | 351 | 351 | 246 | model |
 | mismatch_by4, mismatch_by5 | 1, 20 samples | | 20 of 20 | | | extraction |
-| model_agreement | 10 or less (%) | 0.21 | 0.24 | 0.34 | 1.98 | model and extraction |
+| model_agreement | 10 or less (%) | 1.69 | 1.06 | 0.35 | 0.07 | model and extraction |
 | logic_bench | 0 failures | 0 | | | | logic |
 | logic_reset | 0 unknowns | 0 | | | | logic |
 | logic_setup_slack | 0 or more (ns) | 0.996 | | | | logic flow |
 | logic_hold_slack | 0 or more (ns) | 0.105 | | | | logic flow |
 | logic_route | 0 violations | 0 | | | | logic flow |
 | stretch_sensitivity | 60 or less (mV), stretch | 36.25 | | | | extraction |
-| stretch_fmax | 3.2 or more (GHz), stretch | | 3.1 (missed) | | | extraction |
-| calibration_code_agrees (project) | 1 | 1 | 1 | 1 | 1 | model and extraction |
+| stretch_fmax | 3.2 or more (GHz), stretch | | 3.2 | | | extraction |
+| calibration_code_agrees (project) | 1 | 1 | 1 | 0 (missed, pending) | 1 | model and extraction |
+| calibration_failing_margin (project) | 3 or more (counts) | 14.78 | 5.52 | 20.55 | 13.98 | extraction |
 | calibration_drift, 12 project rows | 1 | all 12 | all 12 | | all 12 | extraction |
+| sensitivity_hot_fast_by4, by5 (project) | 110 or less (mV), 20 samples | | | | 70 to 92.5, 77.5 to 100 | extraction |
 
-The calibration logic, run on the model fitted at each corner, chose code 6 at tt and ff_cold and 9 at ss_hot and ss_cold, the same codes as the bisection of the bench rule on the transistors. The core configuration (signoff/core.toml, SIGNOFF PASS in the same CI run) adds DRC zero, an LVS match and two rows on the extracted core alone: core_divides (1 at every corner) and mc_margin, the margin of FF3's mc input against vref, 60 mV or more (116.6, 177.2, 108.1 and 91.4 mV at tt, ss_hot, ss_cold and ff_cold). Each sensitivity figure is a measured least amplitude with a failing amplitude one search step below it. The loaded input stage gain on the extracted core is 2.3 to 3.0, under the plan's 2.8 budget at tt, ss_hot and ff_cold, and the sensitivity rows are met with 62 mV or more to spare. The stretch row stretch_fmax is missed at 3.1 GHz, and a stretch row gates nothing. `make mismatch100` ran 100 fixed seeds at ss_hot outside CI: all 100 divided by 4 and by 5 at their own calibrated codes (7 to 12).
+| Row of a drawn cell (project) | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| core_divides (signoff/core.toml) | 1 | 1 | 1 | 1 | 1 | extraction |
+| mc_margin (signoff/core.toml) | 60 or more (mV) | 91.1 | 134.1 | 80.2 | 71.1 | extraction |
+| dac_monotonic (signoff/dac.toml) | 1 | 1 | 1 | 1 | 1 | extraction |
+| dac_dnl (signoff/dac.toml) | 0.5 or less (steps) | 0.0032 | 0.0079 | 0.0040 | 0.0009 | extraction |
+| dac_settling (signoff/dac.toml) | 50 or less (ns) | 13.6 | 16.0 | 14.5 | 12.1 | extraction |
+| dac_temperature_ratio (signoff/dac.toml) | 1.40 to 1.73, 20 samples | 1.550 to 1.650 | | | | extraction |
+| conv_duty_pct (signoff/cml2cmos.toml) | 40 to 60 (%) | 51.9 | 53.5 | 56.7 | 49.9 | extraction |
+| conv_delay_ps (signoff/cml2cmos.toml) | 520 or less (ps) | 431 | 502 | 455 | 373 | extraction |
 
-The four planted faults are caught in the same runs: tests/faults/replica_full_tail.patch (calibration_divides), tests/faults/dac_bits_swapped.patch (model_agreement), tests/faults/window_low_bound.patch (logic_bench) and tests/faults/latch_tail_via.patch (LVS of signoff/core.toml).
+The calibration logic, run on the model fitted at each corner, chose code 6 at tt and ff_cold and 9 at ss_hot and ss_cold. The bisection of the bench rule on the transistors chose the same codes except at ss_cold, where it chose 8. There the model puts the derated current of code 7 at 2.699 GHz, 0.04 % under 2.7 GHz, while the transistors divide held at code 7. Code 9 divides by 4 and by 5 at ss_cold, so calibration_divides and calibration_cycles are met, and the miss stays in signoff/pending. Held and derated with 2.7 GHz at 200 mV applied, the highest failing code counts 119.2, 128.5, 113.5 and 120.0 a window at the four corners, so no failing code passes a window.
 
-The whole .ci/run took 16 to 17 minutes on 8 cores here (the core configuration 1 minute, the divider's benches 9.3 to 9.8 minutes, its three faults 5.5 to 5.7 minutes). The longest single runs were the logic flow (3.3 minutes), a divider deck (2.4 minutes), model_fmax at ff_cold (2.7 minutes) and a drift deck (2.3 minutes).
+The core configuration judges the core with the DAC and converter schematics (calibrated codes 6, 8, 8 and 6). mc_margin is the smaller of two margins at 2.7 GHz and 200 mV: mc_n's low level under vref while mc is high, released and dividing by 5 (134.5, 213.8, 120.5 and 97.5 mV), and its high level over vref while mc is low, held and derated at the lowest passing code (91.1, 134.1, 80.2 and 71.1 mV). The shifter's mc_n settles within a tenth of its step 336 to 377 ps after an mc edge.
+
+Each sensitivity figure is a measured least amplitude with a failing amplitude one search step below it. The loaded input stage gain at 2.45 GHz is 2.60, 2.24, 2.82 and 2.74 at tt, ss_hot, ss_cold and ff_cold, with a coupling of 0.92 to 0.93 and the clock common mode 0.50 to 0.58 V below the supply. At ff, 125 C and 1.62 V with low passives, where the input stage had its least gain, i_fixed now follows the inverse of the load resistors, and all 20 samples divide at 100 mV or less.
+
+Supply power at tt is 7.405 mW: core 5.504, MC shifter 0.270, converter 0.808, DAC 0.654 and counter 0.151 mW, with 0.018 mW on the top level's pins (power bench, each block on its own supply pin). The shifter runs at a quarter of a latch tail with a pfet pull-up on mc_n, and the converter at 0.2 mA of tail current.
+
+The MC loop at 2.7 GHz has four input periods, 1481 ps. At ss_cold the divider measures 752 ps from the pclk edge to mc_n settled at FF3, and the converter's own bench 455 ps from q_p falling to pclk rising, with 600 ps edges on its drive. That leaves 274 ps of the four periods for FF2's clock-to-output delay and FF3's setup, which no bench measures apart, and divide_271, which closes the loop at 2.7 GHz, is met at every corner.
+
+Three of the four planted faults are caught in the same runs: tests/faults/replica_full_tail.patch (calibration_divides), tests/faults/window_low_bound.patch (logic_bench) and tests/faults/latch_tail_via.patch (LVS of signoff/core.toml). tests/faults/dac_bits_swapped.patch, which now patches the DAC's drawing as well as its schematic, moves model_agreement to 15.5, 14.4 and 17.0 % at tt, ss_hot and ss_cold, but at ff_cold the model cannot be fitted under it (no code from 0 to 2 divides 1.5 GHz), and signoff counts an errored row as no catch. That fault is listed in signoff/pending.
+
+The whole .ci/run took 62 minutes on 8 cores here: make test, layout and extraction about 1 minute, the core configuration 2 minutes, the DAC's 7, the converter's 1, the divider's benches 39 and its three faults 14. Eight decks at once take two to three times as long each as one alone on this machine, and a divider deck took 11 to 15 minutes. The state of commit 87f3e2e, which took 16 to 17 minutes earlier, ran its tt divider deck in 270 s here against 144 s then, with four decks at once. The run is over the 30 minutes planned for it.
 
 ## Temperature and supply after calibration
 
@@ -67,7 +90,7 @@ A die calibrated at one end divides at another where (1 + m)(1 + d) covers the r
 | ss, high passives | 38.6, 35.3, 61.6, 55.0 | 1.40 to 1.78 | 1.561 |
 | ff, low passives | 41.9, 39.7, 61.6, 59.4 | 1.24 to 1.77 | 1.597 |
 
-The needs are from `make window` (a bench current into i_tail, bisected in 1.1 uA steps), with (1 + m)(1 + d) = 1.04 x 1.2, where 1.2 is the released current over the derated one. r, m (3.9 to 4.1 %) and d (16.6 %) are printed by the bias deck (`make bench BENCH=bias`), which signoff run does not run because no row reads it.
+The needs are from `make window` (a bench current into i_tail, bisected in 1.1 uA steps), with (1 + m)(1 + d) = 1.04 x 1.2, where 1.2 is the released current over the derated one. r, m (3.9 to 4.1 %) and d (16.6 %) are printed by the bias deck (`make bench BENCH=bias`), which signoff run does not run because no row reads it. The need table and the bias figures above are from runs on the design of commit 3657180, before the DAC was drawn, and were not made again. On the DAC's extraction its own configuration holds r within 1.40 to 1.73 in each of 20 fixed-seed samples at tt (see Results).
 
 The drift bench calibrates at each of the four ends with the bench rule and divides by 4 and by 5 at the other three, and its twelve rows bind at tt, ss_hot and ff_cold. make crossings runs it with both passive corners at each process (doc/crossings.md).
 
@@ -155,9 +178,9 @@ Every bench finds its own calibrated code first. With hold4 high (derated), 2.7 
 
 | Bench | Circuit | Runs in CI | Prints |
 |---|---|---|---|
-| divider | whole divider, 2.7 GHz, two output periods after the power-up frame | selects 0 and 15 at 4 corners | periods |
+| divider | whole divider, 2.7 GHz, two output periods after the power-up frame | selects 0 and 15 at 4 corners | periods, mc_loop_ps |
 | channels | whole divider, 2.45 GHz, select 0 then 1, 2, 4 or 8 at 140 ns | 4 at tt | error |
-| power | whole divider, 2.45 GHz, mean supply current over one output period | 1 at tt | power_mw |
+| power | whole divider, 2.45 GHz, mean supply current over one output period, each block's own supply pin | 1 at tt | power_mw, core_mw, shift_mw, conv_mw, dac_mw, count_mw |
 | sensitivity | core, converter and DAC; amplitude bisection by 4 and by 5 | 4 corners | by4_mv, by5_mv with their failing amplitudes, worst_mv, input stage figures |
 | input_load | same; Fourier of pin voltage and current (benches/scripts/input_load.tcl) | 4 corners | cin_ff, rin_ohm |
 | mismatch | same, 20 fixed seeds | 20 at ss_hot | by4, by5 |
@@ -169,7 +192,9 @@ Every bench finds its own calibrated code first. With hold4 high (derated), 2.7 
 | logic_flow | the stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners with a 5 % derate (flow/logic_flow.tcl) | once, no corner | setup_slack_ns, hold_slack_ns, violations |
 | drift | core calibrated at each of the four ends of the range, dividing by 4 and by 5 at the other three | tt, ss_hot, ff_cold | twelve drift figures, the code at each end |
 | bias | DAC into the core, operating points | not run by signoff run | ratio_hot_cold, step_pct, derate_pct |
-| core (signoff/core.toml) | drawn core with the DAC and converter schematics | 4 corners | core_divides, margin_high_mv, margin_low_mv, mc_margin_mv |
+| core (signoff/core.toml) | drawn core with the DAC and converter schematics | 4 corners | core_divides, margin_high_mv, margin_low_mv, mc_margin_mv, shift_delay_ps |
+| dac (signoff/dac.toml) | drawn DAC into a diode like the core's pin diode | 4 corners, ratio over 20 samples at tt | monotonic, dnl_worst_lsb, settle_worst_ns, ratio_hot_cold |
+| cml2cmos (signoff/cml2cmos.toml) | drawn converter driven through the latch loads at the least held swing, 675 MHz, into the counters' clock stages | 4 corners | conv_duty_pct, conv_delay_ps, conv_current_ua |
 | need (benches/crossings.toml) | core with a bench tail current | make window | need at the four ends |
 
 The sensitivity and fmax searches simulate both ends of their range, and where the failing end still divides they move it (halving the amplitude, or a quarter more frequency) until a failure is seen, so each figure is a measured least amplitude or highest frequency, printed with the failing point beside it. The mismatch deck reads the threshold shift of one converter device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die. The calibration and model_fmax benches fit the model at their corner from the same core runs (benches/scripts/model_fit.tcl): the bench rule's bisection gives the calibrated code c, and the highest divide frequency at 200 mV at three codes at least two away from c (five and two below, three above, so that the derated current at which the search decides lies inside the fit) gives the fit, with the least amplitude at 2.45 GHz. The failing state comes from the prescaler output's rate at the two codes below the lowest passing one, held and derated with 2.7 GHz at 200 mV applied, over the 200 ns in which the logic counts a window (benches/lib/failing_rate.ctl). A run with no edge gives no figure unless the output stands still over that span. The calibration bench also prints the window count of the highest failing code and its distance outside target plus or minus 1 (calibration_failing_margin). The calibration bench then runs the logic on the model at 2.7 GHz and 200 mV with target 135, checks the core by 4 and by 5 at the code that the logic chose, and prints whether that code equals the bisection's. A core that divides at no code the bisection tries gives divides = 0 and no model. model_fmax compares the model's highest divide frequency at c with the core's, found by the same search.
@@ -182,8 +207,8 @@ model/terdiv_model.sv is a real-number model of the core and its tail DAC. At ea
     fmax    = fmax_fit x exp(alpha x + gamma x^2) x (amplitude / 0.2)^beta,  x = ln(units / (12 + code_fit))
     divides = amplitude >= amp_floor and fmin <= frequency <= fmax
 
-While it divides, pclk runs at fin / 4, or fin / 5 where the swallow counter sets mc, and the ripple and swallow counters give div32 and fout. While it fails, pclk runs at the failing rate measured on the core with 2.7 GHz at 200 mV applied, held and derated: fail_low_hz at fail_code_low and every code below it, and fail_high_hz at fail_code_high, the two codes below the lowest passing one. A rate of 0 is a prescaler that stands still. The parameters are read from a file of `name = value` lines given by +model_params; benches/scripts/model_fit.tcl writes one for each corner, and tests/cases holds the sets of the logic bench and the tests. The model assumes a tail current that rises by one unit for each code, so the DAC fault tests/faults/dac_bits_swapped.patch, which swaps the weights of bits 2 and 3, moves model_agreement by 13 to 19 % on a patched copy.
+While it divides, pclk runs at fin / 4, or fin / 5 where the swallow counter sets mc, and the ripple and swallow counters give div32 and fout. While it fails, pclk runs at the failing rate measured on the core with 2.7 GHz at 200 mV applied, held and derated: fail_low_hz at fail_code_low and every code below it, and fail_high_hz at fail_code_high, the two codes below the lowest passing one. A rate of 0 is a prescaler that stands still. The parameters are read from a file of `name = value` lines given by +model_params; benches/scripts/model_fit.tcl writes one for each corner, and tests/cases holds the sets of the logic bench and the tests. The model assumes a tail current that rises by one unit for each code, so the DAC fault tests/faults/dac_bits_swapped.patch, which swaps the weights of bits 2 and 3, moves model_agreement to 14 to 17 % at three corners on a patched copy (see Results for the fourth).
 
 ## Open items
 
-signoff/pending lists nothing: every row of the specification is met and every part is built. The stretch row stretch_fmax is missed at ss_hot (3.1 GHz against 3.2 GHz). Design notes are in doc/failures.md, the review of the plan and of the first cut in doc/design_review.rst, the crossings in doc/crossings.md and the datasheet in doc/datasheet.md.
+signoff/pending lists two items of the project's own: calibration_code_agrees at ss_cold, where the logic on the model chose code 9 and the bisection on the transistors 8, and the planted fault dac_bits_swapped, which the divider's run does not count as caught (see Results). Every row of the specification is met and every part of it is built. The datasheet's three curves and `make mismatch100` were not run again on this design. Design notes are in doc/failures.md, the reviews of the plan, the first cut, the signed-off design and the plan for the drawn DAC and converter in doc/design_review.rst, the crossings in doc/crossings.md and the datasheet in doc/datasheet.md.

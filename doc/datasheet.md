@@ -75,7 +75,7 @@ Because hold4 is released after the search, the running current exceeds the leas
 
 At 20 MHz the longest search lasts 28.2 us, within the specification's 600 cycles. With target = 135 the search calibrates for 2.7 GHz.
 
-A code that passes one window and fails the next costs 33 cycles more than a plain failing code. A failing prescaler runs free, and where its own frequency lies within one count of the target the window passes. On the model at tt the prescaler runs free at 668 MHz (fin / 4 is 675 MHz), so failing codes count 133 and 134, single windows pass, and the search takes 342 cycles where ff_cold, at the same code 6, takes 246. The logic bench case pass_then_fail_14, in which code 14 passes one window and fails the next and code 15 then passes with no margin left, ends with fail after 596 cycles. Two such codes in one search would exceed 600 cycles, which no corner of the model shows.
+At a failing code the prescaler does not run free near fin / 4. Held and derated with 2.7 GHz at 200 mV applied, the core one code below the lowest passing one counts 119.2, 128.5, 113.5 and 120.0 a window at tt, ss_hot, ss_cold and ff_cold, between division by 5 (108) and by 4 (135), so its periods mix four and five input periods. One code lower it divides by 5 (108 counts) at tt, ss_hot and ss_cold, and counts 114.4 at ff_cold. The highest failing code therefore lies 5.5 counts or more outside target plus or minus 1, and the model, which takes these rates, fails every window at those codes. The search then takes 71 + 35 k cycles, with k the lowest code that passes on the model: 246 at tt and ff_cold, and 351 at ss_hot and ss_cold. At ss_cold the model also fails code 7, which the transistors pass held and derated, because its highest divide frequency there is 2.699 GHz, 0.04 % under 2.7 GHz. The logic therefore chose code 9 against the bisection's 8 at ss_cold, and code 9 divides by 4 and by 5. The logic bench case pass_then_fail_14, in which code 14 passes one window and fails the next and code 15 then passes with no margin left, ends with fail after 596 cycles, the longest search of the logic.
 
 ## Typical curves
 
@@ -97,7 +97,7 @@ The window common to the three corners is 1.0 to 3.0 GHz. Below it the loop divi
 
 *Supply power of the whole divider against the tail code at tt, 2.45 GHz and 200 mV, select 0, averaged over one output period with hold4 low. The dashed line is the calibrated code at tt. Run `make plots`, bench power_code of benches/plots.toml, on the extracted core with the DAC, converter and counter schematics, on the design of commit cf4c300 (2026-12-24), before the shifter and converter were cut. It has not been run again since.*
 
-Each code adds 0.236 mW, from 7.64 mW at code 1 to 10.94 mW at code 15, and the calibrated code 6 draws 8.83 mW. At code 0 the divider does not divide 2.45 GHz (304 input periods per output period).
+On that design each code adds 0.236 mW, from 7.64 mW at code 1 to 10.94 mW at code 15, and the calibrated code 6 draws 8.83 mW. The present design draws 7.405 mW at code 6 (power bench, in the table below). At code 0 the divider does not divide 2.45 GHz (304 input periods per output period).
 
 ![calibrated code against temperature](code_vs_temperature.png)
 
@@ -107,42 +107,47 @@ The code moves by at most one step from -40 to 125 C at each process (6 to 7 at 
 
 ## Electrical characteristics
 
-The figures are those of the `signoff run signoff/terdiv.toml` that .ci/run makes on a clean clone, read from build/signoff/terdiv/spec/values.csv, each at the calibrated code of its corner. Source "extraction" means the core's Magic extraction (capacitance only, fingers of each parallel group merged, built by `make layout extract`) with the DAC, converter and counter as SPICE netlists. signoff labels these rows "on the schematic" because three of the four cells are schematics. Source "model" means the real-number model fitted at that corner in the same run, and "logic" an event simulation or the stock flow. The run named is the bench of that configuration.
+The figures are those of the clean-clone run of .ci/run on commit f98e8cd on 2026-12-25, read from build/signoff/terdiv/spec/values.csv and the bench logs, each at the calibrated code of its corner. Source "extraction" means the Magic extractions of the core and the DAC (capacitance only, fingers of each parallel group merged, built by `make layout extract`) and signoff's extraction of the converter, with the counter as a SPICE netlist. signoff labels these rows "on the schematic" because the counter is a schematic. Source "model" means the real-number model fitted at that corner in the same run, and "logic" an event simulation or the stock flow. The run named is the bench of that configuration.
 
 | Parameter | Conditions | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Input periods per output period, S = 0 | 2.7 GHz, 200 mV | 256 (255.95 to 256.05) | 256 | 256 | 256 | 256 | extraction | divider |
-| Input periods per output period, S = 15 | 2.7 GHz, 200 mV | 271 (270.95 to 271.05) | 271 | 271 | 271 | 271 | extraction | divider |
-| Period error after a change from S = 0 to 1, 2, 4, 8 | 2.45 GHz, 200 mV | -0.05 to 0.05 | -0.00008 to 0.00027 | | | | extraction | channels |
-| Sensitivity, divide by 4 | 2.45 GHz, least peak amplitude behind 100 ohm | 110 mV max | 32.5 mV | 9.92 mV | 13.75 mV | 43.75 mV | extraction | sensitivity |
-| Sensitivity, divide by 5 | 2.45 GHz | 110 mV max | 36.25 mV | 25 mV | 17.5 mV | 47.5 mV | extraction | sensitivity |
-| Input capacitance, parallel | 2.45 GHz, 200 mV | 60 fF max | 54.53 fF | 54.33 fF | 55.66 fF | 54.27 fF | extraction | input_load |
-| Input resistance, parallel | 2.45 GHz, 200 mV | 2 kohm min | 8.93 kohm | 9.14 kohm | 7.85 kohm | 9.24 kohm | extraction | input_load |
-| Supply power | 1.8 V, 2.45 GHz, 200 mV, S = 0 | 16 mW max | 8.83 mW | | | | extraction | power |
+| Input periods per output period, S = 0 | 2.7 GHz, 200 mV | 256 (255.95 to 256.05) | 256.0002 | 256.0005 | 256.0002 | 255.99995 | extraction | divider |
+| Input periods per output period, S = 15 | 2.7 GHz, 200 mV | 271 (270.95 to 271.05) | 271.0004 | 271.0001 | 271.0004 | 271.0001 | extraction | divider |
+| Period error after a change from S = 0 to 1, 2, 4, 8 | 2.45 GHz, 200 mV | -0.05 to 0.05 | 0.00017 to 0.00036 | | | | extraction | channels |
+| Sensitivity, divide by 4 | 2.45 GHz, least peak amplitude behind 100 ohm | 110 mV max | 28.75 mV | 17.5 mV | 13.75 mV | 43.75 mV | extraction | sensitivity |
+| Sensitivity, divide by 5 | 2.45 GHz | 110 mV max | 36.25 mV | 21.25 mV | 17.5 mV | 43.75 mV | extraction | sensitivity |
+| Sensitivity at ff, 125 C, 1.62 V, low passives | 2.45 GHz, 20 fixed seeds, by 4 and by 5 | 110 mV max | | | | 70 to 92.5 mV, 77.5 to 100 mV | extraction | sensitivity |
+| Input capacitance, parallel | 2.45 GHz, 200 mV | 60 fF max | 54.47 fF | 54.15 fF | 55.07 fF | 54.53 fF | extraction | input_load |
+| Input resistance, parallel | 2.45 GHz, 200 mV | 2 kohm min | 9.09 kohm | 9.67 kohm | 8.62 kohm | 9.09 kohm | extraction | input_load |
+| Supply power | 1.8 V, 2.45 GHz, 200 mV, S = 0 | 16 mW max | 7.405 mW | | | | extraction | power |
 | Calibrated code divides by 4 and by 5 | 2.7 GHz, 200 mV, code chosen by the logic | 1 | 1 | 1 | 1 | 1 | extraction | calibration |
-| Calibrated code | logic on the model; bisection on the transistors | 13 max (budget) | 6 | 9 | 9 | 6 | model, extraction | calibration |
-| Logic code equals the bisection's | | 1 | 1 | 1 | 1 | 1 | model, extraction | calibration |
-| Calibration search | 20 MHz reference, target 135 | 600 cycles max | 342 | 351 | 351 | 246 | model | calibration |
+| Calibrated code | logic on the model; bisection on the transistors | 13 max (budget) | 6; 6 | 9; 9 | 9; 8 | 6; 6 | model, extraction | calibration |
+| Logic code equals the bisection's | | 1 | 1 | 1 | 0 (missed) | 1 | model, extraction | calibration |
+| Window count of the highest failing code | held and derated, 2.7 GHz, 200 mV; distance outside 134 to 136 | 3 counts min | 119.2; 14.8 | 128.5; 5.5 | 113.5; 20.6 | 120.0; 14.0 | extraction | calibration |
+| Calibration search | 20 MHz reference, target 135 | 600 cycles max | 246 | 351 | 351 | 246 | model | calibration |
 | Mismatch, divide by 4 and by 5 | 20 fixed seeds, 1.62 V, 125 C | 20 of 20 | | 20 of 20 | | | extraction | mismatch |
-| Highest divide frequency, model against transistors | 200 mV, calibrated code | 10 % max | 0.21 % | 0.24 % | 0.34 % | 1.98 % | model, extraction | model_fmax |
-| Highest divide frequency, transistors | 200 mV, calibrated code, 2.5 % search step | | 3.57 GHz | 3.12 GHz | 3.36 GHz | 3.99 GHz | extraction | model_fmax |
+| Highest divide frequency, model against transistors | 200 mV, calibrated code | 10 % max | 1.69 % | 1.06 % | 0.35 % | 0.07 % | model, extraction | model_fmax |
+| Highest divide frequency, transistors | 200 mV, calibrated code, 2.5 % search step | | 3.51 GHz | 3.18 GHz | 3.28 GHz | 3.94 GHz | extraction | model_fmax |
 | Calibrated at one end of -40 to 125 C and 1.62 to 1.98 V, divides by 4 and by 5 at each other end | 2.7 GHz, 200 mV, 12 cases | 1 each | all 12 | all 12 | | all 12 | extraction | drift |
-| MC input margin of FF3 against vref | 2.7 GHz, by 4 and by 5 | 60 mV min | 116.6 mV | 177.2 mV | 108.1 mV | 91.4 mV | extraction | core (signoff/core.toml) |
+| MC input margin of FF3 against vref | 2.7 GHz, by 5 released and by 4 held | 60 mV min | 91.1 mV | 134.1 mV | 80.2 mV | 71.1 mV | extraction | core (signoff/core.toml) |
+| MC loop, pclk edge to mc_n settled | 2.7 GHz, S = 15 | | 650 ps | 751 ps | 752 ps | 499 ps | extraction | divider |
+| Converter delay, q_p falling to pclk rising | 675 MHz, least held swing | 520 ps max | 431 ps | 502 ps | 455 ps | 373 ps | extraction | cml2cmos (signoff/cml2cmos.toml) |
+| pclk duty cycle | 675 MHz, least held swing | 40 to 60 % | 51.9 % | 53.5 % | 56.7 % | 49.9 % | extraction | cml2cmos |
 | Logic bench failures | 26 cases on the model | 0 | 0 | | | | logic | logic_bench |
 | Unknown outputs after reset | Icarus | 0 | 0 | | | | logic | logic_reset |
 | Setup slack, routed logic | ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns min | 0.996 ns | | | | logic | logic_flow |
 | Hold slack, routed logic | same | 0 ns min | 0.105 ns | | | | logic | logic_flow |
 | Routing and antenna violations | | 0 | 0 | | | | logic | logic_flow |
 | Stretch: sensitivity | 2.45 GHz, worse of by 4 and by 5 | 60 mV max | 36.25 mV | | | | extraction | sensitivity |
-| Stretch: highest divide frequency | 200 mV, by 4 and by 5, 6-step search | 3.2 GHz min | | 3.1 GHz (missed) | | | extraction | fmax |
+| Stretch: highest divide frequency | 200 mV, by 4 and by 5, 6-step search | 3.2 GHz min | | 3.2 GHz | | | extraction | fmax |
 
 The ss_cold column of the drift rows is empty because each drift deck sets its own temperature and supply at both ends of the range, so ss_cold would repeat ss_hot. The two highest divide frequencies at ss_hot differ by their searches: the fmax bench steps 6 times between 2.4 and 5.6 GHz, and model_fmax closes to 2.5 % from the fit codes' figures.
 
-The derate is 16.6 % of the released tail current, the code step at the highest selectable code 3.9 to 4.1 %, and the ratio of the unit current at 125 C to that at -40 C 1.56 to 1.60 (bias deck, `make bench BENCH=bias`, extraction). The loaded input stage gain at 2.45 GHz is 2.62, 2.33, 3.00 and 2.65 at tt, ss_hot, ss_cold and ff_cold, and the coupling 0.92 to 0.93 (sensitivity).
+The supply power splits into the core (5.504 mW), the MC shifter (0.270 mW), the converter (0.808 mW), the DAC (0.654 mW) and the counter (0.151 mW). The loaded input stage gain at 2.45 GHz is 2.60, 2.24, 2.82 and 2.74 at tt, ss_hot, ss_cold and ff_cold, and the coupling 0.92 to 0.93 (sensitivity). On the DAC's extraction (signoff/dac.toml) i_tail rises at every code step with a largest step error of 0.008 steps, settles within 1 % in 16.0 ns or less after each code step and after hold4 falls, and its ratio from -40 to 125 C at code 8 is 1.550 to 1.650 over 20 fixed-seed samples at tt. The derate is 16.6 % of the released tail current and the code step at the highest selectable code 3.9 to 4.1 % (bias deck, `make bench BENCH=bias`, on the design of commit 3657180, not run again since).
 
 ### Mismatch, 100 samples
 
-`make mismatch100` ran 100 fixed seeds of the extracted core at ss_hot outside CI. Every sample divided 2.7 GHz by 4 and by 5 at its own calibrated code, which ranged from 7 to 12 (standard deviation 1.1 codes). No sample failed.
+`make mismatch100` ran 100 fixed seeds of the extracted core at ss_hot outside CI, on the design of commit f913f42, before the shifter, converter and i_fixed changes, and has not been run since. Every sample divided 2.7 GHz by 4 and by 5 at its own calibrated code, which ranged from 7 to 12 (standard deviation 1.1 codes). No sample failed.
 
 ## Layout
 

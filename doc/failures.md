@@ -28,6 +28,8 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **Code range above the need.** With i_tail mirrored 1:10 into each latch tail, code 0 (37.5 uA) already divided 2.7 GHz at every corner, so calibration chose code 1 everywhere and the DAC range was wasted. The i_tail diode was doubled, so each tail is 1:5 of i_tail and the lowest passing code moved into the range.
 
+**Input stage gain at ff, 125 C and 1.62 V with low passives.** i_fixed was mirrored from a fixed 10 uA gate, so at low passives the load resistors fell while the tail stayed put, and heat lowered gm as well. The loaded gain there fell to about 2.0, and sample 10 of the 20 fixed-seed samples needed 115 mV to divide by 5 against 110. i_fixed now comes from a copy of the DAC's flat Widlar stage, whose current scales as the inverse of the same res_high_po, so gm times R holds over the passive corner. The 20 samples then gave 62.5 to 88.75 mV by 4 and 70 to 100 mV by 5 on the schematic DAC.
+
 ## DAC
 
 **A blended unit current cannot rise fast enough.** A Widlar share blended with a share mirrored from iref can never rise faster than the Widlar stage itself, and that stage rose at most 1.33 times from -40 to 125 C over every geometry tried, while res_high_po itself rises about 9 % over the range. The unit current is now twice a rising Widlar current less a nearly flat lvt Widlar current, which gives 1.56 to 1.60 at every resistor corner.
@@ -78,7 +80,9 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **Failing state fitted with no input.** The model's failing prescaler ran at a rate taken from one core run with no input (668 MHz at tt, 133.6 counts a window against a target of 135), so the logic on the model passed single windows at failing codes and calibration_cycles counted them (342 at tt). At ff_cold the run with no input saw no edge and wrote 0. With 2.7 GHz at 200 mV applied, held and derated, the failing codes divide by 5 or mix periods of 4 and 5 (108 to 124 counts). The rate is now measured that way at the two codes below the lowest passing one over a 200 ns window, and a run with no edge gives no figure unless its output stands still. tt now needs 246 cycles.
 
-**Input stage gain at ff, 125 C and 1.62 V with low passives.** i_fixed was mirrored from a fixed 10 uA gate, so at low passives the load resistors fell while the tail stayed put, and heat lowered gm as well. The loaded gain there fell to about 2.0, and sample 10 of the 20 fixed-seed samples needed 115 mV to divide by 5 against 110. i_fixed now comes from a copy of the DAC's flat Widlar stage, whose current scales as the inverse of the same res_high_po, so gm times R holds over the passive corner. The 20 samples then gave 62.5 to 88.75 mV by 4 and 70 to 100 mV by 5 on the schematic DAC.
+**Logic and bisection one code apart at ss_cold.** In the divider on the extracted DAC the lowest code that divides held and derated at ss_cold is 7, one below the earlier signed-off design's. The model fitted at codes 3, 6 and 11 puts the derated current of code 7 at 2.699 GHz, 0.04 % under 2.7 GHz, so the logic on the model passed first at code 8 and chose 9, where the bisection on the transistors chose 8. Code 9 divides, so calibration_divides and calibration_cycles are met, but calibration_code_agrees is missed at ss_cold. The model's fit runs are released and must divide by 4 and by 5, while the search decides held at divide by 4 alone, a difference that the model carries only as the derated current. The miss stays in signoff/pending.
+
+**DAC fault not counted at ff_cold.** With the DAC drawn, the fault that swaps the weights of bits 2 and 3 patches its drawing as well as its schematic, and the divider then runs the patched extraction. model_agreement moved to 15.5, 14.4 and 17.0 % at tt, ss_hot and ss_cold, but at ff_cold the calibrated code under the fault was so low that no code from 0 to 2 divides 1.5 GHz, the bench fitted no model, and signoff counted the row as an error rather than a catch. The fault stays in signoff/pending.
 
 ## Benches
 
