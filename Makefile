@@ -45,29 +45,27 @@ mismatch100:
 
 # layout, one Magic script per drawn cell, the core's parts before the core
 LAYOUT_CELLS := terdiv_latch terdiv_latch_nor terdiv_input terdiv_mc_shift terdiv_core terdiv_dac terdiv_cml2cmos
+DRAWN_CELLS := terdiv_core terdiv_dac terdiv_cml2cmos
+MERGED_CELLS := terdiv_core terdiv_dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/terdiv_core.gds build/layout/terdiv_dac.gds build/layout/terdiv_cml2cmos.gds
+	for cell in $(DRAWN_CELLS); do rm -f build/layout/$$cell.gds; done
 	for cell in $(LAYOUT_CELLS); do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || exit 1; done
-	test -s build/layout/terdiv_core.gds
-	test -s build/layout/terdiv_dac.gds
-	test -s build/layout/terdiv_cml2cmos.gds
+	for cell in $(DRAWN_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
 # the core's and the DAC's extractions with their fingers merged, the netlists that the
 # configurations simulate; signoff extract stops where a layout does not match its schematic
 extract:
-	rm -f build/layout/terdiv_core_merged.spice build/layout/terdiv_dac_merged.spice
-	signoff extract layout/extract.toml terdiv_core
-	tclsh layout/merge_fingers.tcl build/extracted/terdiv_core.spice build/layout/terdiv_core_merged.spice
-	signoff extract layout/extract.toml terdiv_dac
-	tclsh layout/merge_fingers.tcl build/extracted/terdiv_dac.spice build/layout/terdiv_dac_merged.spice
+	for cell in $(MERGED_CELLS); do rm -f build/layout/$${cell}_merged.spice; done
+	for cell in $(MERGED_CELLS); do \
+	  signoff extract layout/extract.toml $$cell && \
+	  tclsh layout/merge_fingers.tcl build/extracted/$$cell.spice build/layout/$${cell}_merged.spice || exit 1; \
+	done
 
 # pictures of the drawn cells for the documents, outside CI
 layout-picture: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/terdiv_core.gds doc/terdiv_core_layout.png
-	$(PYTHON_EXE) layout/picture.py build/layout/terdiv_dac.gds doc/terdiv_dac_layout.png
-	$(PYTHON_EXE) layout/picture.py build/layout/terdiv_cml2cmos.gds doc/terdiv_cml2cmos_layout.png
+	for cell in $(DRAWN_CELLS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # curves of the datasheet, outside CI; a sweep point that fails is drawn as a failure
 PLOT_FREQUENCIES := 0.5,0.75,1,1.5,2,2.45,2.7,3,3.25,3.5

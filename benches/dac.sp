@@ -24,7 +24,7 @@ vsense i_tail_out i_tail 0
 vfixed i_fixed_out i_fixed 0
 vconv i_conv_out i_conv 0
 
-* loads: the core's pin diodes and the converter's bias diode
+* loads: the core's pin diodes, and one of the two units of the converter's bias diode
 xload_tail i_tail i_tail 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xload_fixed i_fixed i_fixed 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xload_conv i_conv i_conv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
