@@ -274,6 +274,12 @@ foreach {code expected} {0 {2 3 4} 1 {3 4 5} 2 {0 4 5} 6 {1 4 9} 13 {8 11 15} 14
     expect "fit codes at calibrated code $code" {$got eq $expected} "(got '$got', expected $expected)"
 }
 
+# low fit codes: from the wanted one up to below the middle, then above the high one
+foreach {codes expected} {{1 4 9} {1 2 3 10 11 12 13 14 15} {0 3 8} {0 1 2 9 10 11 12 13 14 15} {10 12 13} {10 11 14 15} {9 11 15} {9 10}} {
+    set got [fit_low_codes {*}$codes]
+    expect "low fit codes at fit codes $codes" {$got eq $expected} "(got '$got', expected $expected)"
+}
+
 # fit solve on points of known alpha, gamma and beta
 proc synthetic_fmax {alpha gamma beta code_mid mid_hz code amplitude} {
     set x [expr {log((12.0 + $code)/(12 + $code_mid))}]
@@ -283,6 +289,7 @@ foreach {name alpha gamma beta codes} {
     bending 1.06454 -1.10045 0.14298 {1 4 9}
     rising 0.8 0.35 0.25 {0 4 5}
     top_of_range 1.3 -0.6 0.1 {10 12 13}
+    low_code_above_the_high 1.06454 -1.10045 0.14298 {12 4 9}
 } {
     lassign $codes code_low code_mid code_high
     set mid_hz 3.2e9
@@ -299,6 +306,16 @@ foreach {name alpha gamma beta codes} {
     }
     expect "fit solve $name" $close "(got '$got', expected alpha $alpha gamma $gamma beta $beta)"
 }
+
+# derate from a held, derated highest frequency on a curve of known alpha and gamma: the units
+# at code_high less the derate give that frequency; a frequency over the curve's top fails
+foreach {name alpha gamma derate} {bending 1.06454 -1.10045 0.2 rising 0.8 0.35 0.1 straight 0.9 0 0.25} {
+    set units [expr {(12 + 9)*(1 - $derate)}]
+    set derated_hz [synthetic_fmax $alpha $gamma 0 4 3.2e9 [expr {$units - 12}] 0.2]
+    set got [fit_derate $alpha $gamma 4 3.2e9 9 $derated_hz]
+    expect "fit derate $name" {abs($got - $derate) < 1e-9} "(got '$got', expected $derate)"
+}
+expect "fit derate: a frequency over the top of the curve fails" {[catch {fit_derate 1.06454 -1.10045 4 3.2e9 9 5e9}]}
 
 # window count: div32 periods in 32 reference cycles; fin/4 at 2.7 GHz gives the target
 expect "window count of fin/4 at 2.7 GHz" {abs([window_count 675e6] - 135) < 1e-9} "(got '[window_count 675e6]')"
@@ -348,6 +365,7 @@ set env(SIGNOFF_CORNER) stub
 set stub_defaults {
     vdd 1.8 stub_fmax_fit 3.2e9 stub_code_fit 4 stub_alpha 1 stub_gamma -1 stub_beta 0.05
     stub_amp_floor 0.03 stub_fail_hz 5.4e8 stub_fail_slope 0.01 stub_still_level 0
+    stub_derate 0.1666666667 stub_least_code 0
 }
 
 proc stub_setup {name settings} {
@@ -371,7 +389,7 @@ proc stub_fmax {settings code derated amplitude} {
     global stub_defaults
     set values [dict merge $stub_defaults $settings]
     dict with values {}
-    set x [expr {log((12.0 + $code)*(1 - $derated/6.0)/(12 + $stub_code_fit))}]
+    set x [expr {log((12.0 + $code)*(1 - $derated*$stub_derate)/(12 + $stub_code_fit))}]
     return [expr {$stub_fmax_fit*exp($stub_alpha*$x + $stub_gamma*$x*$x)*pow($amplitude/0.2, $stub_beta)}]
 }
 
@@ -485,11 +503,11 @@ set got [deck::values $log fmax_ghz]
 expect "fmax deck" {[within $got [expr {($fmax_6 - 3.2e9/64)/1e9}] [expr {$fmax_6/1e9}]]} "(got '$got', expected [expr {$fmax_6/1e9}] less one step)"
 
 # model fit on the stub: calibrated code, fit figures within their search's resolution, the
-# failing rates at the two codes below the lowest passing one, and a parameter file that the
-# model reads
+# derate, the failing rates at the two codes below the lowest passing one, and a parameter file
+# that the model reads
 stub_setup fit {}
 set parameters [file join $folder terdiv_model.params]
-set status [catch {fit_model $parameters} fit]
+set status [catch {fit_model $parameters 1} fit]
 expect "fit: runs on the stub" {$status == 0} "($fit)"
 if {$status == 0} {
     set got [dict with fit {list $code $passing $code_low $code_mid $code_high $fail_code_low $fail_code_high}]
@@ -498,6 +516,9 @@ if {$status == 0} {
         set want [stub_fmax {} $code 0 0.2]
         expect "fit: $key" {[within [dict get $fit $key] [expr {$want/1.015}] $want]} "(got '[dict get $fit $key]', expected $want)"
     }
+    set want [stub_fmax {} 9 1 0.2]
+    expect "fit: held and derated at code 9" {[within [dict get $fit derated_hz] [expr {$want/1.003}] $want]} "(got '[dict get $fit derated_hz]', expected $want)"
+    expect "fit: derate near the stub's" {abs([dict get $fit derate] - 1/6.0) < 0.02} "(got '[dict get $fit derate]')"
     expect "fit: least amplitude" {[within [dict get $fit amp_v] 0.03 0.045]} "(got '[dict get $fit amp_v]')"
     expect "fit: alpha and gamma near the stub's" {abs([dict get $fit alpha] - 1) < 0.15 && abs([dict get $fit gamma] + 1) < 0.4} \
         "(got alpha '[dict get $fit alpha]', gamma '[dict get $fit gamma]')"
@@ -510,6 +531,21 @@ if {$status == 0} {
     set got [deck::values $report fmax_model_hz]
     expect "fit: the model reads the fitted file" {$status == 0 && [llength $got] == 1 && abs($got/$fmax_6 - 1) < 0.03} "(got '$got', expected $fmax_6)"
 }
+stub_setup fit_quarter {stub_derate 0.25}
+set status [catch {fit_model [file join $folder terdiv_model.params] 1} fit]
+expect "fit: a derate of a quarter" {$status == 0 && abs([dict get $fit derate] - 0.25) < 0.02} "(got '$fit')"
+set status [catch {exec vvp -n [file join $work model_fmax.vvp] +model_params=[file join $folder terdiv_model.params] +code=6} report]
+expect "fit: the model reads a fitted derate" {$status == 0} "($report)"
+stub_setup fit_released {}
+set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
+expect "fit: released alone, no derated run" {$status == 0 && [dict get $fit derate] eq "" && ![regexp -line {^fit_derated} [exec cat [file join $folder fit.log]]]} "(got '$fit')"
+stub_setup fit_dead_low {stub_least_code 4}
+set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
+expect "fit: low codes that divide nothing give a low fit code above the high one" \
+    {$status == 0 && [dict get $fit code_low] == 10 && abs([dict get $fit alpha] - 1) < 0.15} "(got '$fit')"
+stub_setup fit_dead_all [list {*}[stub_lowest 12] stub_least_code 11]
+set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
+expect "fit: no low fit code that divides 1.5 GHz fails" {$status != 0 && [string match "no code of 8 9 10 divides*" $fit]} "(got '$fit')"
 stub_setup fit_still {stub_fail_hz 0}
 set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
 expect "fit: a core that stands still fails at rate 0" \

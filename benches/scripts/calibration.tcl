@@ -15,7 +15,7 @@ source [file join $root benches scripts model_fit.tcl]
 
 if {[catch {
     set parameters [file join $folder terdiv_model.params]
-    set fit [fit_model $parameters]
+    set fit [fit_model $parameters 1]
     set bisection [dict get $fit code]
 
     # the logic on the model, 2.7 GHz at 200 mV
@@ -50,6 +50,9 @@ foreach side {low high} {
     puts "fail_${side}_hz = $rate"
     puts [format "fail_${side}_count = %.2f" [window_count $rate]]
 }
+puts "derated_code = [dict get $fit code_high]"
+puts "derated_hz = [dict get $fit derated_hz]"
+puts [format "derate = %.4f" [dict get $fit derate]]
 puts [format "failing_margin = %.2f" [expr {abs([window_count [dict get $fit fail_high_hz]] - $target) - 1}]]
 puts "bisection_code = $bisection"
 puts "code = $chosen"

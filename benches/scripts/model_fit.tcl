@@ -44,6 +44,19 @@ proc fit_codes {code} {
     return [lsort -integer $chosen]
 }
 
+# codes tried in turn for the low fit point: from the wanted low code up to below the middle one,
+# then those above the high one, for the case where no tail below the middle divides 1.5 GHz
+proc fit_low_codes {code_low code_mid code_high} {
+    set codes {}
+    for {set candidate $code_low} {$candidate < $code_mid} {incr candidate} {
+        lappend codes $candidate
+    }
+    for {set candidate [expr {$code_high + 1}]} {$candidate <= 15} {incr candidate} {
+        lappend codes $candidate
+    }
+    return $codes
+}
+
 # ln(fmax/fmax_fit) = alpha x + gamma x^2 with x = ln(units/units_fit) through the three codes,
 # because the highest frequency bends over as the tail current rises; beta from the least amplitude
 proc fit_solve {code_low code_mid code_high low_hz mid_hz high_hz amp_freq_hz amp_v} {
@@ -57,6 +70,25 @@ proc fit_solve {code_low code_mid code_high low_hz mid_hz high_hz amp_freq_hz am
     set gamma [expr {($x_low*$y_high - $x_high*$y_low)/$determinant}]
     set beta [expr {log($amp_freq_hz/$mid_hz)/log($amp_v/0.2)}]
     return [dict create alpha $alpha gamma $gamma beta $beta]
+}
+
+# effective derate of the tail: the units at which the fitted curve gives the held, derated highest
+# frequency measured at code_high, as a fraction taken off that code's units; the root on the
+# rising side of the curve, and an error where the curve never reaches that frequency
+proc fit_derate {alpha gamma code_mid mid_hz code_high derated_hz} {
+    global base_units
+    set y [expr {log(double($derated_hz)/$mid_hz)}]
+    if {$gamma == 0} {
+        set x [expr {$y/$alpha}]
+    } else {
+        set discriminant [expr {$alpha*$alpha + 4*$gamma*$y}]
+        if {$discriminant < 0} {
+            error "the fitted curve never reaches the derated $derated_hz Hz at code $code_high"
+        }
+        set x [expr {(-$alpha + sqrt($discriminant))/(2*$gamma)}]
+    }
+    set units [expr {($base_units + $code_mid)*exp($x)}]
+    return [expr {1 - $units/($base_units + $code_high)}]
 }
 
 # window count of a pclk rate: div32 periods in 32 reference cycles of 20 MHz
@@ -75,8 +107,9 @@ proc lowest_passing {log} {
     return $lowest
 }
 
-# calibrated code by the bench rule, the fit runs and the parameter file; returns a dict
-proc fit_model {parameters} {
+# calibrated code by the bench rule, the fit runs and the parameter file; returns a dict; with
+# derated 1 the tail's derate is fitted too, which the calibration logic runs on
+proc fit_model {parameters {derated 0}} {
     global env root base_units
 
     set log [simulate calibration "calibration by the bench rule" [deck::expand [file join $root benches lib calibrate.ctl]]]
@@ -96,13 +129,14 @@ proc fit_model {parameters} {
     set fail_code_high [expr {$passing - 1}]
     set fail_code_low [expr {max($passing - 2, 0)}]
 
+    set low_codes [fit_low_codes $code_low $code_mid $code_high]
     set log [simulate fit "model fit at codes $code_low, $code_mid and $code_high, failing at $fail_code_low and $fail_code_high" \
-        [list "set code_low = $code_low" "set code_mid = $code_mid" "set code_high = $code_high" \
-            "set fail_code_low = $fail_code_low" "set fail_code_high = $fail_code_high" \
+        [list "set low_codes = ( $low_codes )" "set code_mid = $code_mid" "set code_high = $code_high" \
+            "set fail_code_low = $fail_code_low" "set fail_code_high = $fail_code_high" "set fit_derated = $derated" \
             {*}[deck::expand [file join $root benches lib model_fit.ctl]]]]
     set code_low [deck::single $log fit_low_code]
-    if {$code_low >= $code_mid} {
-        error "no code from [lindex [fit_codes $code] 0] to [expr {$code_mid - 1}] divides 1.5 GHz, so the model cannot be fitted"
+    if {$code_low < 0} {
+        error "no code of $low_codes divides 1.5 GHz, so the model cannot be fitted"
     }
     set low_hz [deck::single $log fit_low_hz]
     set mid_hz [deck::single $log fit_mid_hz]
@@ -120,10 +154,25 @@ proc fit_model {parameters} {
     }
     set solved [fit_solve $code_low $code_mid $code_high $low_hz $mid_hz $high_hz $amp_freq_hz $amp_v]
     dict with solved {}
+    if {$derated} {
+        set derated_hz [deck::single $log fit_derated_hz]
+        set derate [fit_derate $alpha $gamma $code_mid $mid_hz $code_high $derated_hz]
+        if {$derate < 0 || $derate >= 1} {
+            error "a derate of $derate from $derated_hz Hz held and derated at code $code_high is out of range"
+        }
+        set derate_line [format "derate = %.6g" $derate]
+        set derate_note "# held and derated at code $code_high: $derated_hz Hz"
+    } else {
+        set derated_hz ""
+        set derate ""
+        set derate_line "# derate not fitted, since this bench runs the model released"
+        set derate_note "# held and derated: not run"
+    }
 
     set channel [open $parameters w]
     puts $channel "# $env(SIGNOFF_CORNER), calibrated code $code, fit codes $code_low, $code_mid and $code_high"
     puts $channel "# highest frequency at 200 mV: $low_hz, $mid_hz and $high_hz Hz"
+    puts $channel $derate_note
     puts $channel "# least amplitude at $amp_freq_hz Hz, code $code_mid: $amp_v V"
     puts $channel "# failing output held and derated with 2.7 GHz at 200 mV applied: $fail_low_hz Hz at code $fail_code_low, $fail_high_hz Hz at code $fail_code_high"
     puts $channel "fmax_fit_hz = $mid_hz"
@@ -138,10 +187,11 @@ proc fit_model {parameters} {
     puts $channel "fail_code_high = $fail_code_high"
     puts $channel "fail_high_hz = $fail_high_hz"
     puts $channel "base_units = $base_units"
+    puts $channel $derate_line
     close $channel
 
     return [dict create code $code passing $passing code_low $code_low code_mid $code_mid code_high $code_high \
         low_hz $low_hz mid_hz $mid_hz high_hz $high_hz high_fail_hz $high_fail_hz amp_v $amp_v \
         alpha $alpha gamma $gamma beta $beta fail_code_low $fail_code_low fail_low_hz $fail_low_hz \
-        fail_code_high $fail_code_high fail_high_hz $fail_high_hz]
+        fail_code_high $fail_code_high fail_high_hz $fail_high_hz derated_hz $derated_hz derate $derate]
 }

@@ -1,11 +1,12 @@
 * stand-in for the core bench with a known boundary: pclk divides fin by 4 (held) or by 5 where
-* amp >= stub_amp_floor and freq <= fmax, with fmax as in the model over the derated units, and
-* otherwise runs at stub_fail_hz x (1 + stub_fail_slope x code), or stands at stub_still_level x vdd
-* where that rate is 0; the deck gives vdd and the stub_ parameters
+* amp >= stub_amp_floor, freq <= fmax and code >= stub_least_code, with fmax as in the model over
+* the units less stub_derate of them when derated, and otherwise runs at
+* stub_fail_hz x (1 + stub_fail_slope x code), or stands at stub_still_level x vdd where that rate
+* is 0; the deck gives vdd and the stub_ parameters
 .param code=7 freq=2.7e9 amp=0.2 held=1 derated=0
-.param stub_x = {ln((12 + code)*(1 - derated/6)/(12 + stub_code_fit))}
+.param stub_x = {ln((12 + code)*(1 - derated*stub_derate)/(12 + stub_code_fit))}
 .param stub_fmax = {stub_fmax_fit*exp(stub_alpha*stub_x + stub_gamma*stub_x*stub_x)*pwr(amp/0.2, stub_beta)}
-.param stub_divides = {amp >= stub_amp_floor && freq <= stub_fmax ? 1 : 0}
+.param stub_divides = {amp >= stub_amp_floor && freq <= stub_fmax && code >= stub_least_code ? 1 : 0}
 .param stub_rate = {stub_divides ? freq/(5 - held) : stub_fail_hz*(1 + stub_fail_slope*code)}
 
 vdd vdd 0 {vdd}
