@@ -175,7 +175,7 @@ Signed-off design
      - high
      - Five mutations of the measurement code on a copy left make test passing: gamma's sign in the fit, a margin of two codes in the bench calibration, the edge search reporting its failing end, the failing rate doubled, and the amplitude search reporting its failing point.
      - Known-answer tests of the fit codes at both ends of the range, the fit solve on synthetic points, the failing rate, the code bisection, the amplitude search and the edge search on a stub with a known boundary, in both orders, with missing and garbled inputs.
-     - make test. Each of the five mutations, applied to a copy of the project, fails it: 4, 6, 8, 6 and 7 of the 138 tests in the order above.
+     - make test. Each of the five mutations, applied to a copy of the project, fails it: 4, 6, 8, 6 and 7 of the 138 tests in the order above on commit f98e8cd, and 5, 11, 9, 6 and 7 of the 154 tests on commit 0c0aa39, where the margin of two codes also stops the fit tests that follow. Two mutations of the fit added with that commit fail it too: the derate taken as the kept share of the units (5 tests) and the low fit codes without those above the high one (4 tests).
    * - E3
      - medium
      - divide_256 and divide_271 passed on one output period, because a missing period was only echoed.

@@ -80,9 +80,9 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **Failing state fitted with no input.** The model's failing prescaler ran at a rate taken from one core run with no input (668 MHz at tt, 133.6 counts a window against a target of 135), so the logic on the model passed single windows at failing codes and calibration_cycles counted them (342 at tt). At ff_cold the run with no input saw no edge and wrote 0. With 2.7 GHz at 200 mV applied, held and derated, the failing codes divide by 5 or mix periods of 4 and 5 (108 to 124 counts). The rate is now measured that way at the two codes below the lowest passing one over a 200 ns window, and a run with no edge gives no figure unless its output stands still. tt now needs 246 cycles.
 
-**Logic and bisection one code apart at ss_cold.** In the divider on the extracted DAC the lowest code that divides held and derated at ss_cold is 7, one below the earlier signed-off design's. The model fitted at codes 3, 6 and 11 puts the derated current of code 7 at 2.699 GHz, 0.04 % under 2.7 GHz, so the logic on the model passed first at code 8 and chose 9, where the bisection on the transistors chose 8. Code 9 divides, so calibration_divides and calibration_cycles are met, but calibration_code_agrees is missed at ss_cold. The model's fit runs are released and must divide by 4 and by 5, while the search decides held at divide by 4 alone, a difference that the model carries only as the derated current. The miss stays in signoff/pending.
+**Logic and bisection one code apart at ss_cold.** In the divider on the extracted DAC the lowest code that divides held and derated at ss_cold is 7, one below the earlier signed-off design's. The model fitted at codes 3, 6 and 11 puts the derated current of code 7 at 2.699 GHz, 0.04 % under 2.7 GHz, so the logic on the model passed first at code 8 and chose 9, where the bisection on the transistors chose 8. Probe decks on the extracted divider at ss_cold, with a bracket of 0.3 %, put code 7 held and derated at 2.730 to 2.737 GHz, 1.2 % above the model. The model took the derated tail as five sixths of the units and read it through a curve whose fit points are the passing ends of 1.5 % brackets. The derate is now fitted: the fit runs one more search at the high fit code, held and derated, to a 0.3 % bracket, and the model's derate is the share of units at which its curve gives that frequency (0.1605 at ss_cold). The model then puts code 7 at 2.72 GHz, and the logic chose 8 at ss_cold and 6 at ff_cold in single-corner runs, as the bisection did. At ff_cold the model puts code 4 within 0.2 % of 2.7 GHz, while the transistors divide only up to 2.39 GHz there (see the next note): the model has no term for the latch that stops holding a state at low tail current, so this decision has little margin in the model.
 
-**DAC fault not counted at ff_cold.** With the DAC drawn, the fault that swaps the weights of bits 2 and 3 patches its drawing as well as its schematic, and the divider then runs the patched extraction. model_agreement moved to 15.5, 14.4 and 17.0 % at tt, ss_hot and ss_cold, but at ff_cold the calibrated code under the fault was so low that no code from 0 to 2 divides 1.5 GHz, the bench fitted no model, and signoff counted the row as an error rather than a catch. The fault stays in signoff/pending.
+**DAC fault not counted at ff_cold.** With the DAC drawn, the fault that swaps the weights of bits 2 and 3 patches its drawing as well as its schematic, and the divider then runs the patched extraction. model_agreement moved to 15.5, 14.4 and 17.0 % at tt, ss_hot and ss_cold, but at ff_cold the calibrated code under the fault was 5, the fit wanted codes 0, 3 and 8, and no code from 0 to 2 divided 1.5 GHz, so the bench fitted no model and signoff counted the row as an error rather than a catch. The same holds without the fault: at ff_cold codes 0 to 2 divide no 1.5 GHz, and code 4 held and derated (13.3 units) divides 2.37 GHz but not 2.44 to 2.69 GHz, so any run whose calibrated code fell to 5 there would have stopped alike. Where no code below the middle fit code divides 1.5 GHz, the fit now tries the codes above the high one; under the fault at ff_cold it fitted at code 9, and model_agreement came to 30.4 % in a single-corner run.
 
 ## Benches
 
@@ -97,6 +97,8 @@ Each entry is a failure met while building the divider, with its cause and fix.
 **Narrow low-frequency edge of the window.** The first sweep of least amplitude failed tt and ff_cold at 0.5 GHz even at 300 mV. A 0.75 GHz point showed tt dividing at 73 mV there and ff_cold not at all. At 0.5 GHz tt divides by 3 and ff_cold's prescaler output stops toggling.
 
 **Benches timed out on the extracted DAC.** With the DAC and converter extracted by signoff in every deck of the divider, the DAC alone brought 306 finger devices and 655 capacitors, and the four sensitivity decks were stopped at their 8-minute limit with eight decks running at once. `make extract` now merges the DAC's fingers as it does the core's (79 devices), and the sensitivity deck at tt took 289 s against 241 s with the DAC's schematic, two decks at once. Even so, with eight runs at once the decks, the calibration and model commands and the logic flow took two to three times as long as alone, and calibration, model_fmax and the logic flow passed their time-outs. The divider's configuration now sets patience = 3, which triples every time-out and limits no figure.
+
+**DAC mismatch samples ran the whole DAC deck.** The DAC's temperature ratio is judged on 20 mismatch samples, and each sample ran the deck of linearity, settling and ratio, about 130 s each with eight at once, so the DAC's configuration took 6.5 minutes. The ratio now has a deck of its own, two operating points a sample, and the linearity and settling run once a corner.
 
 **A later save replaces the earlier one.** A second `save` in a deck dropped v(vdd) from the saved vectors, and the threshold expression failed. Every save line now lists all the vectors that the fragments after it read.
 
