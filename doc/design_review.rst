@@ -142,7 +142,7 @@ Changed plan
      - medium
      - A circuit fault that slows every latch alike moves the model and the transistors together, so no model row would catch it.
      - The model is fitted at codes at least two away from the calibrated code (three where the range allows), and the model fault breaks what the model assumes of the circuit.
-     - The fault tests/faults/dac_bits_swapped.patch swaps the weights of DAC bits 2 and 3. With fit codes five and two below the calibrated code and three above it, model_agreement was missed at every corner (13 to 19 % on a patched copy) while the DAC was a schematic. With the DAC drawn and the drawing patched too, the clean-clone run of commit f98e8cd missed it at tt, ss_hot and ss_cold (14.4 to 17.0 %) but fitted no model at ff_cold, so signoff did not count the fault as caught, and it is listed in signoff/pending.
+     - The fault tests/faults/dac_bits_swapped.patch swaps the weights of DAC bits 2 and 3. With fit codes five and two below the calibrated code and three above it, model_agreement was missed at every corner (13 to 19 % on a patched copy) while the DAC was a schematic. With the DAC drawn and the drawing patched too, the clean-clone run of commit f98e8cd missed it at tt, ss_hot and ss_cold (14.4 to 17.0 %) but fitted no model at ff_cold, where no code from 0 to 2 divided 1.5 GHz, so signoff did not count the fault as caught. The fit now tries the codes above the high fit code where none below the middle one divides 1.5 GHz, and in the clean-clone run of commit ceb7e81 model_agreement under the fault was 15.54, 14.37, 16.96 and 30.41 % at tt, ss_hot, ss_cold and ff_cold (fit at codes 3, 8 and 9 at ff_cold), and signoff counted the fault as caught.
    * - D5
      - medium
      - A logic bench run on each corner's parameters has no corner and no order after the model bench.
@@ -170,7 +170,7 @@ Signed-off design
      - high
      - The model's failing prescaler ran free at one rate measured with no input. At tt that rate gave 133.6 counts a window against a target of 134 to 136, so the logic on the model passed single windows at failing codes, which the transistors never do. With 2.7 GHz at 200 mV applied, held and derated, failing codes divide by 5, mix 4 and 5, or stop.
      - The model's failing rate is measured on the core with the input applied, held and derated, at the two codes below the lowest passing one, and the lower code stands for every code below. A run that sees no edge gives no figure unless its output stands still over the whole window.
-     - Row calibration_failing_margin (calibration bench, every corner), 3 counts or more outside target plus or minus 1. calibration_cycles from the model fitted that way. The make test cases on the failing rate (a steady train, a train that starts or stops, no edge, a probe at one rail) and on the fit's failing rate at the two codes.
+     - Row calibration_failing_margin (calibration bench, every corner), 3 counts or more outside target plus or minus 1. calibration_cycles from the model fitted that way. The make test cases on the failing rate (a steady train, a train that starts or stops, no edge, a probe at one rail) and on the fit's failing rate at the two codes. Row calibration_code_agrees (calibration bench, every corner), which the model's derate, fitted from a held, derated search at the high fit code, brought to 1 at ss_cold as well as at the other three corners in the clean-clone run of commit ceb7e81, with make test cases on the derate's solve.
    * - E2
      - high
      - Five mutations of the measurement code on a copy left make test passing: gamma's sign in the fit, a margin of two codes in the bench calibration, the edge search reporting its failing end, the failing rate doubled, and the amplitude search reporting its failing point.

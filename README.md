@@ -19,9 +19,9 @@ iref ---->| tail-current DAC              |<-------------------| calibration log
 
 ## Results
 
-Every figure below is from the clean-clone run of .ci/run on commit f98e8cd on 2026-12-25, read from build/signoff/*/spec/values.csv and the bench logs. In every transistor row of the divider the core (input stage, prescaler, MC shifter) and the DAC are their Magic extractions with capacitance and with the fingers of each parallel group merged (`make extract`), the converter is signoff's own extraction, and the counter is its SPICE netlist with estimated wire loads. signoff still prints the rows as met on the schematic because the counter is a schematic. Rows are the specification's, with the calibrated code of each corner, and doc/datasheet.md gives every row with its conditions and bench.
+Every figure below is from the clean-clone run of .ci/run on commit ceb7e81 on 2026-12-25, read from build/signoff/*/spec/values.csv and the bench logs. In every transistor row of the divider the core (input stage, prescaler, MC shifter) and the DAC are their Magic extractions with capacitance and with the fingers of each parallel group merged (`make extract`), the converter is signoff's own extraction, and the counter is its SPICE netlist with estimated wire loads. signoff still prints the rows as met on the schematic because the counter is a schematic. Rows are the specification's, with the calibrated code of each corner, and doc/datasheet.md gives every row with its conditions and bench.
 
-signoff/core.toml, signoff/dac.toml and signoff/cml2cmos.toml ended SIGNOFF PASS. signoff/terdiv.toml ended SIGNOFF FAIL on two items, one row of the project's own (calibration_code_agrees at ss_cold) and one planted fault (dac_bits_swapped, below). Both were then written into signoff/pending, but the whole run was not made again with them, so no run has yet shown the SIGNOFF OPEN that they should give.
+signoff/core.toml, signoff/dac.toml, signoff/cml2cmos.toml and signoff/terdiv.toml all ended SIGNOFF PASS, with signoff/pending empty.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ signoff/core.toml, signoff/dac.toml and signoff/cml2cmos.toml ended SIGNOFF PASS
 | input_resistance | 2000 or more (ohm) | 9092 | 9674 | 8625 | 9093 | extraction |
 | supply_power | 16 or less (mW) | 7.405 | | | | extraction |
 | calibration_divides | 1 | 1 | 1 | 1 | 1 | extraction |
-| calibration_cycles | 600 or less | 246 | 351 | 351 | 246 | model |
+| calibration_cycles | 600 or less | 246 | 351 | 316 | 246 | model |
 | mismatch_by4, mismatch_by5 | 1, 20 samples | | 20 of 20 | | | extraction |
 | model_agreement | 10 or less (%) | 1.69 | 1.06 | 0.35 | 0.07 | model and extraction |
 | logic_bench | 0 failures | 0 | | | | logic |
@@ -44,7 +44,7 @@ signoff/core.toml, signoff/dac.toml and signoff/cml2cmos.toml ended SIGNOFF PASS
 | logic_route | 0 violations | 0 | | | | logic flow |
 | stretch_sensitivity | 60 or less (mV), stretch | 36.25 | | | | extraction |
 | stretch_fmax | 3.2 or more (GHz), stretch | | 3.2 | | | extraction |
-| calibration_code_agrees (project) | 1 | 1 | 1 | 0 (missed, pending) | 1 | model and extraction |
+| calibration_code_agrees (project) | 1 | 1 | 1 | 1 | 1 | model and extraction |
 | calibration_failing_margin (project) | 3 or more (counts) | 14.78 | 5.52 | 20.55 | 13.98 | extraction |
 | calibration_drift, 12 project rows | 1 | all 12 | all 12 | | all 12 | extraction |
 | sensitivity_hot_fast_by4, by5 (project) | 110 or less (mV), 20 samples | | | | 70 to 92.5, 77.5 to 100 | extraction |
@@ -60,7 +60,7 @@ signoff/core.toml, signoff/dac.toml and signoff/cml2cmos.toml ended SIGNOFF PASS
 | conv_duty_pct (signoff/cml2cmos.toml) | 40 to 60 (%) | 51.9 | 53.5 | 56.7 | 49.9 | extraction |
 | conv_delay_ps (signoff/cml2cmos.toml) | 520 or less (ps) | 431 | 502 | 455 | 373 | extraction |
 
-The calibration logic, run on the model fitted at each corner, chose code 6 at tt and ff_cold and 9 at ss_hot and ss_cold. The bisection of the bench rule on the transistors chose the same codes except at ss_cold, where it chose 8. There the model puts the derated current of code 7 at 2.699 GHz, 0.04 % under 2.7 GHz, while the transistors divide held at code 7. Code 9 divides by 4 and by 5 at ss_cold, so calibration_divides and calibration_cycles are met, and the miss stays in signoff/pending. Held and derated with 2.7 GHz at 200 mV applied, the highest failing code counts 119.2, 128.5, 113.5 and 120.0 a window at the four corners, so no failing code passes a window.
+The calibration logic, run on the model fitted at each corner, chose code 6 at tt and ff_cold, 9 at ss_hot and 8 at ss_cold, the codes that the bisection of the bench rule chose on the transistors. The derate fitted from the held, derated search at the high fit code is 0.1717, 0.1638, 0.1605 and 0.1636 of the units at tt, ss_hot, ss_cold and ff_cold (3.468, 3.140, 3.213 and 3.843 GHz at codes 9, 12, 11 and 9). At ff_cold the model fitted in that run puts code 4 held and derated at 2.695 GHz, 0.2 % under 2.7 GHz (at ss_cold code 7 at 2.719 GHz, 0.7 % over), while the transistors there divide code 4 only up to 2.39 GHz (probe decks on the extracted divider, not a signoff run): the model has no term for a latch that stops holding its state at a low tail current, so the logic's choice at ff_cold has little margin on the model. Held and derated with 2.7 GHz at 200 mV applied, the highest failing code counts 119.2, 128.5, 113.5 and 120.0 a window at the four corners, so no failing code passes a window.
 
 The core configuration judges the core with the DAC and converter schematics (calibrated codes 6, 8, 8 and 6). mc_margin is the smaller of two margins at 2.7 GHz and 200 mV: mc_n's low level under vref while mc is high, released and dividing by 5 (134.5, 213.8, 120.5 and 97.5 mV), and its high level over vref while mc is low, held and derated at the lowest passing code (91.1, 134.1, 80.2 and 71.1 mV). The shifter's mc_n settles within a tenth of its step 336 to 377 ps after an mc edge.
 
@@ -70,9 +70,9 @@ Supply power at tt is 7.405 mW: core 5.504, MC shifter 0.270, converter 0.808, D
 
 The MC loop at 2.7 GHz has four input periods, 1481 ps. At ss_cold the divider measures 752 ps from the pclk edge to mc_n settled at FF3, and the converter's own bench 455 ps from q_p falling to pclk rising, with 600 ps edges on its drive. That leaves 274 ps of the four periods for FF2's clock-to-output delay and FF3's setup, which no bench measures apart, and divide_271, which closes the loop at 2.7 GHz, is met at every corner.
 
-Three of the four planted faults are caught in the same runs: tests/faults/replica_full_tail.patch (calibration_divides), tests/faults/window_low_bound.patch (logic_bench) and tests/faults/latch_tail_via.patch (LVS of signoff/core.toml). tests/faults/dac_bits_swapped.patch, which now patches the DAC's drawing as well as its schematic, moves model_agreement to 15.5, 14.4 and 17.0 % at tt, ss_hot and ss_cold, but at ff_cold the model cannot be fitted under it (no code from 0 to 2 divides 1.5 GHz), and signoff counts an errored row as no catch. That fault is listed in signoff/pending.
+All four planted faults are caught in the same runs: tests/faults/replica_full_tail.patch (calibration_divides at all four corners), tests/faults/window_low_bound.patch (logic_bench, 4 failures), tests/faults/latch_tail_via.patch (LVS of signoff/core.toml) and tests/faults/dac_bits_swapped.patch, which patches the DAC's drawing as well as its schematic (model_agreement 15.54, 14.37, 16.96 and 30.41 % at tt, ss_hot, ss_cold and ff_cold). At ff_cold under that fault the bisection chose code 5, none of codes 0 to 2 below the middle fit code 3 divided 1.5 GHz, and the fit took code 9, above the high fit code 8.
 
-The whole .ci/run took 62 minutes on 8 cores here: make test, layout and extraction about 1 minute, the core configuration 2 minutes, the DAC's 7, the converter's 1, the divider's benches 39 and its three faults 14. Eight decks at once take two to three times as long each as one alone on this machine, and a divider deck took 11 to 15 minutes. The state of commit 87f3e2e, which took 16 to 17 minutes earlier, ran its tt divider deck in 270 s here against 144 s then, with four decks at once. The run is over the 30 minutes planned for it.
+The whole .ci/run took 1770 s (29.5 minutes) on 8 cores here: make test, layout and extraction under a minute, then the divider's configuration, 1082 s for its benches and 641 s for its three faults, with the core's (56 s of benches, 21 s for its fault), the DAC's (80 s) and the converter's (19 s) configurations run one after another beside it. That is inside the 30 minutes planned for it by half a minute only; an earlier clean-clone run of commit f98e8cd, with the three cell configurations after the divider's, took 62 minutes, and eight decks at once take two to three times as long each as one alone on this machine.
 
 ## Temperature and supply after calibration
 
@@ -193,22 +193,23 @@ Every bench finds its own calibrated code first. With hold4 high (derated), 2.7 
 | drift | core calibrated at each of the four ends of the range, dividing by 4 and by 5 at the other three | tt, ss_hot, ff_cold | twelve drift figures, the code at each end |
 | bias | DAC into the core, operating points | not run by signoff run | ratio_hot_cold, step_pct, derate_pct |
 | core (signoff/core.toml) | drawn core with the DAC and converter schematics | 4 corners | core_divides, margin_high_mv, margin_low_mv, mc_margin_mv, shift_delay_ps |
-| dac (signoff/dac.toml) | drawn DAC into a diode like the core's pin diode | 4 corners, ratio over 20 samples at tt | monotonic, dnl_worst_lsb, settle_worst_ns, ratio_hot_cold |
+| dac (signoff/dac.toml) | drawn DAC into a diode like the core's pin diode, every code at both hold4 states, and a sequence of code and hold4 steps | 4 corners | monotonic, dnl_worst_lsb, settle_worst_ns |
+| dac_ratio (signoff/dac.toml) | same, i_tail at code 8 at -40 and 125 C (benches/dac_ratio.sp) | 20 samples at tt | ratio_hot_cold |
 | cml2cmos (signoff/cml2cmos.toml) | drawn converter driven through the latch loads at the least held swing, 675 MHz, into the counters' clock stages | 4 corners | conv_duty_pct, conv_delay_ps, conv_current_ua |
 | need (benches/crossings.toml) | core with a bench tail current | make window | need at the four ends |
 
-The sensitivity and fmax searches simulate both ends of their range, and where the failing end still divides they move it (halving the amplitude, or a quarter more frequency) until a failure is seen, so each figure is a measured least amplitude or highest frequency, printed with the failing point beside it. The mismatch deck reads the threshold shift of one converter device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die. The calibration and model_fmax benches fit the model at their corner from the same core runs (benches/scripts/model_fit.tcl): the bench rule's bisection gives the calibrated code c, and the highest divide frequency at 200 mV at three codes at least two away from c (five and two below, three above, so that the derated current at which the search decides lies inside the fit) gives the fit, with the least amplitude at 2.45 GHz. The failing state comes from the prescaler output's rate at the two codes below the lowest passing one, held and derated with 2.7 GHz at 200 mV applied, over the 200 ns in which the logic counts a window (benches/lib/failing_rate.ctl). A run with no edge gives no figure unless the output stands still over that span. The calibration bench also prints the window count of the highest failing code and its distance outside target plus or minus 1 (calibration_failing_margin). The calibration bench then runs the logic on the model at 2.7 GHz and 200 mV with target 135, checks the core by 4 and by 5 at the code that the logic chose, and prints whether that code equals the bisection's. A core that divides at no code the bisection tries gives divides = 0 and no model. model_fmax compares the model's highest divide frequency at c with the core's, found by the same search.
+The sensitivity and fmax searches simulate both ends of their range, and where the failing end still divides they move it (halving the amplitude, or a quarter more frequency) until a failure is seen, so each figure is a measured least amplitude or highest frequency, printed with the failing point beside it. The mismatch deck reads the threshold shift of one converter device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die. The calibration and model_fmax benches fit the model at their corner from the same core runs (benches/scripts/model_fit.tcl): the bench rule's bisection gives the calibrated code c, and the highest divide frequency at 200 mV at three codes at least two away from c (five and two below, three above, so that the derated current at which the search decides lies inside the fit) gives the fit, with the least amplitude at 2.45 GHz. The frequency search needs the low fit code to divide 1.5 GHz; where it does not, the next codes up to the middle one are tried, then those above the high one, and a fit with none of them stops the bench. The failing state comes from the prescaler output's rate at the two codes below the lowest passing one, held and derated with 2.7 GHz at 200 mV applied, over the 200 ns in which the logic counts a window (benches/lib/failing_rate.ctl). A run with no edge gives no figure unless the output stands still over that span. The calibration bench also prints the window count of the highest failing code and its distance outside target plus or minus 1 (calibration_failing_margin). The calibration bench then runs the logic on the model at 2.7 GHz and 200 mV with target 135, checks the core by 4 and by 5 at the code that the logic chose, and prints whether that code equals the bisection's. A core that divides at no code the bisection tries gives divides = 0 and no model. model_fmax compares the model's highest divide frequency at c with the core's, found by the same search.
 
 ## Model
 
 model/terdiv_model.sv is a real-number model of the core and its tail DAC. At each change of its inputs it evaluates
 
-    units   = (12 + code) x (1 - hold4 / 6)
+    units   = (12 + code) x (1 - hold4 x derate)
     fmax    = fmax_fit x exp(alpha x + gamma x^2) x (amplitude / 0.2)^beta,  x = ln(units / (12 + code_fit))
     divides = amplitude >= amp_floor and fmin <= frequency <= fmax
 
-While it divides, pclk runs at fin / 4, or fin / 5 where the swallow counter sets mc, and the ripple and swallow counters give div32 and fout. While it fails, pclk runs at the failing rate measured on the core with 2.7 GHz at 200 mV applied, held and derated: fail_low_hz at fail_code_low and every code below it, and fail_high_hz at fail_code_high, the two codes below the lowest passing one. A rate of 0 is a prescaler that stands still. The parameters are read from a file of `name = value` lines given by +model_params; benches/scripts/model_fit.tcl writes one for each corner, and tests/cases holds the sets of the logic bench and the tests. The model assumes a tail current that rises by one unit for each code, so the DAC fault tests/faults/dac_bits_swapped.patch, which swaps the weights of bits 2 and 3, moves model_agreement to 14 to 17 % at three corners on a patched copy (see Results for the fourth).
+derate is the share of the units that the held prescaler loses. The calibration bench fits it: one more frequency search at the high fit code, held and derated, to a bracket of 0.3 %, and derate is the share at which the fitted curve gives that frequency (`fit_derate` in benches/scripts/model_fit.tcl). Where it is not fitted, as in model_fmax, which runs the model released, it is 1/6, the one unit of six that the tail mirror steers away. While it divides, pclk runs at fin / 4, or fin / 5 where the swallow counter sets mc, and the ripple and swallow counters give div32 and fout. While it fails, pclk runs at the failing rate measured on the core with 2.7 GHz at 200 mV applied, held and derated: fail_low_hz at fail_code_low and every code below it, and fail_high_hz at fail_code_high, the two codes below the lowest passing one. A rate of 0 is a prescaler that stands still. The parameters are read from a file of `name = value` lines given by +model_params; benches/scripts/model_fit.tcl writes one for each corner, and tests/cases holds the sets of the logic bench and the tests. The model assumes a tail current that rises by one unit for each code, so the DAC fault tests/faults/dac_bits_swapped.patch, which swaps the weights of bits 2 and 3, moves model_agreement to 14.4 to 30.4 % at the four corners on a patched copy (see Results).
 
 ## Open items
 
-signoff/pending lists two items of the project's own: calibration_code_agrees at ss_cold, where the logic on the model chose code 9 and the bisection on the transistors 8, and the planted fault dac_bits_swapped, which the divider's run does not count as caught (see Results). Every row of the specification is met and every part of it is built. The datasheet's three curves and `make mismatch100` were not run again on this design. Design notes are in doc/failures.md, the reviews of the plan, the first cut, the signed-off design and the plan for the drawn DAC and converter in doc/design_review.rst, the crossings in doc/crossings.md and the datasheet in doc/datasheet.md.
+signoff/pending lists nothing: every row of the specification and of the project's own is met and every part of it is built. The datasheet's three curves and `make mismatch100` were not run again on this design. Design notes are in doc/failures.md, the reviews of the plan, the first cut, the signed-off design and the plan for the drawn DAC and converter in doc/design_review.rst, the crossings in doc/crossings.md and the datasheet in doc/datasheet.md.

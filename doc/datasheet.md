@@ -75,7 +75,7 @@ Because hold4 is released after the search, the running current exceeds the leas
 
 At 20 MHz the longest search lasts 28.2 us, within the specification's 600 cycles. With target = 135 the search calibrates for 2.7 GHz.
 
-At a failing code the prescaler does not run free near fin / 4. Held and derated with 2.7 GHz at 200 mV applied, the core one code below the lowest passing one counts 119.2, 128.5, 113.5 and 120.0 a window at tt, ss_hot, ss_cold and ff_cold, between division by 5 (108) and by 4 (135), so its periods mix four and five input periods. One code lower it divides by 5 (108 counts) at tt, ss_hot and ss_cold, and counts 114.4 at ff_cold. The highest failing code therefore lies 5.5 counts or more outside target plus or minus 1, and the model, which takes these rates, fails every window at those codes. The search then takes 71 + 35 k cycles, with k the lowest code that passes on the model: 246 at tt and ff_cold, and 351 at ss_hot and ss_cold. At ss_cold the model also fails code 7, which the transistors pass held and derated, because its highest divide frequency there is 2.699 GHz, 0.04 % under 2.7 GHz. The logic therefore chose code 9 against the bisection's 8 at ss_cold, and code 9 divides by 4 and by 5. The logic bench case pass_then_fail_14, in which code 14 passes one window and fails the next and code 15 then passes with no margin left, ends with fail after 596 cycles, the longest search of the logic.
+At a failing code the prescaler does not run free near fin / 4. Held and derated with 2.7 GHz at 200 mV applied, the core one code below the lowest passing one counts 119.2, 128.5, 113.5 and 120.0 a window at tt, ss_hot, ss_cold and ff_cold, between division by 5 (108) and by 4 (135), so its periods mix four and five input periods. One code lower it divides by 5 (108 counts) at tt, ss_hot and ss_cold, and counts 114.4 at ff_cold. The highest failing code therefore lies 5.5 counts or more outside target plus or minus 1, and the model, which takes these rates, fails every window at those codes. The search then takes 71 + 35 k cycles, with k the lowest code that passes on the model: 246 at tt and ff_cold, 351 at ss_hot and 316 at ss_cold. The model's derate is fitted at each corner from a held, derated frequency search at its high fit code: 17.2, 16.4, 16.1 and 16.4 % of the units at tt, ss_hot, ss_cold and ff_cold. With it the logic chose the bisection's code at every corner (6, 9, 8 and 6). At ff_cold the model passes code 4 at 2.695 GHz, 0.2 % under 2.7 GHz, where the transistors divide code 4 held and derated only up to 2.39 GHz (a probe deck, not a signoff run), so that choice has little margin on the model. The logic bench case pass_then_fail_14, in which code 14 passes one window and fails the next and code 15 then passes with no margin left, ends with fail after 596 cycles, the longest search of the logic.
 
 ## Typical curves
 
@@ -107,7 +107,7 @@ The code moves by at most one step from -40 to 125 C at each process (6 to 7 at 
 
 ## Electrical characteristics
 
-The figures are those of the clean-clone run of .ci/run on commit f98e8cd on 2026-12-25, read from build/signoff/terdiv/spec/values.csv and the bench logs, each at the calibrated code of its corner. Source "extraction" means the Magic extractions of the core and the DAC (capacitance only, fingers of each parallel group merged, built by `make layout extract`) and signoff's extraction of the converter, with the counter as a SPICE netlist. signoff labels these rows "on the schematic" because the counter is a schematic. Source "model" means the real-number model fitted at that corner in the same run, and "logic" an event simulation or the stock flow. The run named is the bench of that configuration.
+The figures are those of the clean-clone run of .ci/run on commit ceb7e81 on 2026-12-25, read from build/signoff/terdiv/spec/values.csv and the bench logs, each at the calibrated code of its corner. Source "extraction" means the Magic extractions of the core and the DAC (capacitance only, fingers of each parallel group merged, built by `make layout extract`) and signoff's extraction of the converter, with the counter as a SPICE netlist. signoff labels these rows "on the schematic" because the counter is a schematic. Source "model" means the real-number model fitted at that corner in the same run, and "logic" an event simulation or the stock flow. The run named is the bench of that configuration.
 
 | Parameter | Conditions | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -121,10 +121,10 @@ The figures are those of the clean-clone run of .ci/run on commit f98e8cd on 202
 | Input resistance, parallel | 2.45 GHz, 200 mV | 2 kohm min | 9.09 kohm | 9.67 kohm | 8.62 kohm | 9.09 kohm | extraction | input_load |
 | Supply power | 1.8 V, 2.45 GHz, 200 mV, S = 0 | 16 mW max | 7.405 mW | | | | extraction | power |
 | Calibrated code divides by 4 and by 5 | 2.7 GHz, 200 mV, code chosen by the logic | 1 | 1 | 1 | 1 | 1 | extraction | calibration |
-| Calibrated code | logic on the model; bisection on the transistors | 13 max (budget) | 6; 6 | 9; 9 | 9; 8 | 6; 6 | model, extraction | calibration |
-| Logic code equals the bisection's | | 1 | 1 | 1 | 0 (missed) | 1 | model, extraction | calibration |
+| Calibrated code | logic on the model; bisection on the transistors | 13 max (budget) | 6; 6 | 9; 9 | 8; 8 | 6; 6 | model, extraction | calibration |
+| Logic code equals the bisection's | | 1 | 1 | 1 | 1 | 1 | model, extraction | calibration |
 | Window count of the highest failing code | held and derated, 2.7 GHz, 200 mV; distance outside 134 to 136 | 3 counts min | 119.2; 14.8 | 128.5; 5.5 | 113.5; 20.6 | 120.0; 14.0 | extraction | calibration |
-| Calibration search | 20 MHz reference, target 135 | 600 cycles max | 246 | 351 | 351 | 246 | model | calibration |
+| Calibration search | 20 MHz reference, target 135 | 600 cycles max | 246 | 351 | 316 | 246 | model | calibration |
 | Mismatch, divide by 4 and by 5 | 20 fixed seeds, 1.62 V, 125 C | 20 of 20 | | 20 of 20 | | | extraction | mismatch |
 | Highest divide frequency, model against transistors | 200 mV, calibrated code | 10 % max | 1.69 % | 1.06 % | 0.35 % | 0.07 % | model, extraction | model_fmax |
 | Highest divide frequency, transistors | 200 mV, calibrated code, 2.5 % search step | | 3.51 GHz | 3.18 GHz | 3.28 GHz | 3.94 GHz | extraction | model_fmax |

@@ -80,9 +80,9 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **Failing state fitted with no input.** The model's failing prescaler ran at a rate taken from one core run with no input (668 MHz at tt, 133.6 counts a window against a target of 135), so the logic on the model passed single windows at failing codes and calibration_cycles counted them (342 at tt). At ff_cold the run with no input saw no edge and wrote 0. With 2.7 GHz at 200 mV applied, held and derated, the failing codes divide by 5 or mix periods of 4 and 5 (108 to 124 counts). The rate is now measured that way at the two codes below the lowest passing one over a 200 ns window, and a run with no edge gives no figure unless its output stands still. tt now needs 246 cycles.
 
-**Logic and bisection one code apart at ss_cold.** In the divider on the extracted DAC the lowest code that divides held and derated at ss_cold is 7, one below the earlier signed-off design's. The model fitted at codes 3, 6 and 11 puts the derated current of code 7 at 2.699 GHz, 0.04 % under 2.7 GHz, so the logic on the model passed first at code 8 and chose 9, where the bisection on the transistors chose 8. Probe decks on the extracted divider at ss_cold, with a bracket of 0.3 %, put code 7 held and derated at 2.730 to 2.737 GHz, 1.2 % above the model. The model took the derated tail as five sixths of the units and read it through a curve whose fit points are the passing ends of 1.5 % brackets. The derate is now fitted: the fit runs one more search at the high fit code, held and derated, to a 0.3 % bracket, and the model's derate is the share of units at which its curve gives that frequency (0.1605 at ss_cold). The model then puts code 7 at 2.72 GHz, and the logic chose 8 at ss_cold and 6 at ff_cold in single-corner runs, as the bisection did. At ff_cold the model puts code 4 within 0.2 % of 2.7 GHz, while the transistors divide only up to 2.39 GHz there (see the next note): the model has no term for the latch that stops holding a state at low tail current, so this decision has little margin in the model.
+**Logic and bisection one code apart at ss_cold.** In the divider on the extracted DAC the lowest code that divides held and derated at ss_cold is 7, one below the earlier signed-off design's. The model fitted at codes 3, 6 and 11 puts the derated current of code 7 at 2.699 GHz, 0.04 % under 2.7 GHz, so the logic on the model passed first at code 8 and chose 9, where the bisection on the transistors chose 8. Probe decks on the extracted divider at ss_cold, with a bracket of 0.3 %, put code 7 held and derated at 2.730 to 2.737 GHz, 1.2 % above the model. The model took the derated tail as five sixths of the units and read it through a curve whose fit points are the passing ends of 1.5 % brackets. The derate is now fitted: the fit runs one more search at the high fit code, held and derated, to a 0.3 % bracket, and the model's derate is the share of units at which its curve gives that frequency (0.1605 at ss_cold). The model then puts code 7 at 2.72 GHz, and the logic chose 8 at ss_cold and 6 at ff_cold in single-corner runs, as the bisection did, and the bisection's code at all four corners in the clean-clone run of commit ceb7e81. At ff_cold the model puts code 4 within 0.2 % of 2.7 GHz, while the transistors divide only up to 2.39 GHz there (see the next note): the model has no term for the latch that stops holding a state at low tail current, so this decision has little margin in the model.
 
-**DAC fault not counted at ff_cold.** With the DAC drawn, the fault that swaps the weights of bits 2 and 3 patches its drawing as well as its schematic, and the divider then runs the patched extraction. model_agreement moved to 15.5, 14.4 and 17.0 % at tt, ss_hot and ss_cold, but at ff_cold the calibrated code under the fault was 5, the fit wanted codes 0, 3 and 8, and no code from 0 to 2 divided 1.5 GHz, so the bench fitted no model and signoff counted the row as an error rather than a catch. The same holds without the fault: at ff_cold codes 0 to 2 divide no 1.5 GHz, and code 4 held and derated (13.3 units) divides 2.37 GHz but not 2.44 to 2.69 GHz, so any run whose calibrated code fell to 5 there would have stopped alike. Where no code below the middle fit code divides 1.5 GHz, the fit now tries the codes above the high one; under the fault at ff_cold it fitted at code 9, and model_agreement came to 30.4 % in a single-corner run.
+**DAC fault not counted at ff_cold.** With the DAC drawn, the fault that swaps the weights of bits 2 and 3 patches its drawing as well as its schematic, and the divider then runs the patched extraction. model_agreement moved to 15.5, 14.4 and 17.0 % at tt, ss_hot and ss_cold, but at ff_cold the calibrated code under the fault was 5, the fit wanted codes 0, 3 and 8, and no code from 0 to 2 divided 1.5 GHz, so the bench fitted no model and signoff counted the row as an error rather than a catch. The same holds without the fault: at ff_cold codes 0 to 2 divide no 1.5 GHz, and code 4 held and derated (13.3 units) divides 2.37 GHz but not 2.44 to 2.69 GHz, so any run whose calibrated code fell to 5 there would have stopped alike. Where no code below the middle fit code divides 1.5 GHz, the fit now tries the codes above the high one; under the fault at ff_cold it fitted at code 9, and model_agreement came to 30.4 % in a single-corner run and 30.41 % in the clean-clone run of commit ceb7e81, where signoff counted the fault as caught.
 
 ## Benches
 
