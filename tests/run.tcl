@@ -358,6 +358,54 @@ foreach {name level found} {still_low 0 1 still_high 1.8 1 mid_level 0.9 0 near_
 expect "failing rate: a missing window end fails" \
     {[catch {run_fragment rate_missing probe [expand_train {4 80}] $t_in [lrange $before 0 1] window_rate.ctl $after}]}
 
+# pclk duty and delay behind a differential drive of period 4 t_in at 2.7 GHz: pclk rises delay
+# after each falling crossing of the drive and stays high for high; skip drops one pclk pulse and
+# drive_stop ends the drive's edges after that many periods
+proc duty_case {name delay high {skip -1} {drive_stop 1000} {extra -1}} {
+    global root work
+    set period [expr {4/2.7e9}]
+    set edge 20e-12
+    set drive [list 0 1.7]
+    set clock [list 0 0]
+    for {set cycle 1} {$cycle <= 24} {incr cycle} {
+        set t_fall [expr {$cycle*$period}]
+        if {$cycle <= $drive_stop} {
+            lappend drive $t_fall 1.7 [expr {$t_fall + $edge}] 1.3 [expr {$t_fall + $period/2}] 1.3 [expr {$t_fall + $period/2 + $edge}] 1.7
+        }
+        if {$cycle != $skip} {
+            set t_rise [expr {$t_fall + $delay}]
+            lappend clock $t_rise 0 [expr {$t_rise + $edge}] 1.8 [expr {$t_rise + $high}] 1.8 [expr {$t_rise + $high + $edge}] 0
+        }
+        if {$cycle == $extra} {
+            set t_glitch [expr {$t_fall + $delay + $high + 0.2*$period}]
+            lappend clock $t_glitch 0 [expr {$t_glitch + $edge}] 1.8 [expr {$t_glitch + 0.1*$period}] 1.8 [expr {$t_glitch + 0.1*$period + $edge}] 0
+        }
+    }
+    set t_stop [expr {26*$period}]
+    set lines [list "* $name" "vdd vdd 0 1.8" "vp q_p 0 pwl([join $drive { }])" "vn q_n 0 1.5" \
+        "vc pclk 0 pwl([join $clock { }])" "rc pclk 0 1k" .control "tran 2p $t_stop 0 2p" \
+        {set drive_p = "v(q_p)"} {set drive_n = "v(q_n)"} {set probe = "v(pclk)"} \
+        "set t_start = [expr {4.5*$period}]" "set cycles = 12" \
+        ".include [file join $root benches lib duty_delay.ctl]" "print duty_pct delay_ps" .endc .end]
+    set deck [file join $work duty_$name.sp]
+    deck::write $deck [deck::expand_lines $lines $work]
+    set log [deck::run $deck [file join $work duty_$name.log] {t_drive t_drive_next t_rise t_fall t_next}]
+    return [list [deck::values $log duty_pct] [deck::values $log delay_ps]]
+}
+set period [expr {4/2.7e9}]
+foreach {name delay high duty expected_delay} [list \
+    duty_40 450e-12 [expr {0.4*$period}] 40 450 \
+    duty_62 300e-12 [expr {0.62*$period}] 62 300 \
+    swapped_40 [expr {450e-12 + 0.4*$period}] [expr {0.6*$period}] 60 [expr {450 + 0.4*$period*1e12}]] {
+    lassign [duty_case $name $delay $high] got_duty got_delay
+    expect "pclk duty $name" {[llength $got_duty] == 1 && abs($got_duty - $duty) < 0.2 && abs($got_delay - $expected_delay) < 2} \
+        "(got '$got_duty' '$got_delay', expected $duty $expected_delay)"
+}
+foreach {name skip drive_stop extra} {missing_pclk_pulse 9 1000 -1 drive_stops 1000 10 -1 extra_pclk_pulse -1 1000 8} {
+    lassign [duty_case $name 450e-12 [expr {0.4*$period}] $skip $drive_stop $extra] got_duty got_delay
+    expect "pclk duty: $name fails" {$got_duty == 0 && $got_delay == -1} "(got '$got_duty' '$got_delay')"
+}
+
 # stub core in place of the core bench, with a known boundary; the deck's header carries vdd and
 # the stub's parameters
 dict set deck::stand_ins [file normalize [file join $root benches lib core_bench.inc]] [file join $root tests cases stub_core.inc]
