@@ -18,8 +18,8 @@ proc plate {name x y w x_tie} {
   rect metal1 [expr {$x - $half}] [expr {$y - $w / 2.0 - 0.39}] [expr {$x + $half}] [expr {$y + $w / 2.0 + 0.39}]
   wire metal1 0.4 $x_tie $y $x $y
 }
-proc dummy {name x y w l x_tie} {
-  mos $name nfet_01v8 $x $y $w $l 1
+proc dummy {name x y w l x_tie {type nfet_01v8}} {
+  mos $name $type $x $y $w $l 1
   plate $name $x $y $w $x_tie
 }
 
@@ -124,11 +124,13 @@ wire metal3 0.5 $xtail [expr {$yt + 1.0}] $xtail [expr {$yp - 0.6}]
 # pmos mirror row, interleaved about the middle with a dummy at each end
 # src sits in the middle so that cmp stays short, because its capacitance sets most of the delay
 set ym 19.5
-set pmos_row {dummy loadp loadn turn src src turn loadn loadp dummy}
+set pmos_row {dummy loadp loadn turn src turn src src turn src turn loadn loadp dummy}
+set pmos_last [expr {[llength $pmos_row] - 1}]
 set index 0
 foreach role $pmos_row {
-  set x [expr {$xc + ($index - 4.5) * 1.5}]
+  set x [expr {$xc + ($index - $pmos_last / 2.0) * 1.4}]
   set name m$index
+  set role_of($name) $role
   mos $name pfet_01v8_lvt $x $ym 4 0.35 1
   switch $role {
     dummy {
@@ -148,14 +150,25 @@ foreach role $pmos_row {
 rect nwell [expr {$xleft - 0.2}] [expr {$ym - 4.1}] [expr {$xright + 0.2}] [expr {$ym + 4.1}]
 ntapring $xleft [expr {$ym - 3.9}] $xright [expr {$ym + 3.9}]
 
+# first and last device of a role in the row
+proc ends_of {role} {
+  global pmos_row
+  set found [lsearch -all $pmos_row $role]
+  return [list m[lindex $found 0] m[lindex $found end]]
+}
+
 # mirror lines, where the diodes join drain to gate in metal1 and up and down need only gate lines
-set xturn 8.4
+set xturn 8.2
 set xcmp 11.8
-wire metal2 0.4 [gx m1 0] [expr {$ym + 2.9}] [gx m8 0] [expr {$ym + 2.9}]
-wire metal2 0.4 [gx m2 0] [expr {$ym - 2.9}] [gx m7 0] [expr {$ym - 2.9}]
-wire metal2 0.4 [sx m4 1] [expr {$ym + 0.9}] [sx m5 1] [expr {$ym + 0.9}]
-wire metal2 0.4 $xturn $ym [sx m6 1] $ym
-wire metal2 0.4 $xleft [expr {$ym - 0.9}] [sx m8 0] [expr {$ym - 0.9}]
+lassign [ends_of loadp] first last
+wire metal2 0.4 [gx $first 0] [expr {$ym + 2.9}] [gx $last 0] [expr {$ym + 2.9}]
+lassign [ends_of loadn] first last
+wire metal2 0.4 [gx $first 0] [expr {$ym - 2.9}] [gx $last 0] [expr {$ym - 2.9}]
+lassign [ends_of src] first last
+wire metal2 0.4 [sx $first 1] [expr {$ym + 0.9}] [sx $last 1] [expr {$ym + 0.9}]
+lassign [ends_of turn] first last
+wire metal2 0.4 [sx $first 1] $ym [sx $last 1] $ym
+wire metal2 0.4 $xleft [expr {$ym - 0.9}] [sx m[expr {$pmos_last - 1}] 0] [expr {$ym - 0.9}]
 via1 [expr {$xleft + 0.3}] [expr {$ym - 0.9}]
 
 # up and down from the pair drains
@@ -168,18 +181,20 @@ via2 $xup [expr {$yp + 0.6}]
 via2 $xup [expr {$ym + 2.9}]
 wire metal3 0.5 $xup [expr {$yp + 0.6}] $xup [expr {$ym + 2.9}]
 
-# output mirror with dummies, then the nmos of both inverters
+# output mirror in abba with dummies, then the nmos of both inverters
 set yn 27.4
 set ytrack [expr {$yn + 1.4}]
-dummy n0 7.2 $yn 1 0.15 [expr {$xleft + 0.3}]
-mos nturn nfet_01v8 8.4 $yn 1 0.15 1
-mos nsink nfet_01v8 9.6 $yn 1 0.15 1
-dummy n3 10.8 $yn 1 0.15 10.8
-via1 10.8 [expr {$yn - 0.3}]
-mos b1n nfet_01v8 12.6 $yn 1 0.15 1
-mos b2n1 nfet_01v8 14.2 $yn 1.5 0.15 1
-mos b2n2 nfet_01v8 15.4 $yn 1.5 0.15 1
-foreach name {nturn nsink b1n b2n1 b2n2} {
+dummy n0 5.2 $yn 2 0.15 [expr {$xleft + 0.3}] nfet_01v8_lvt
+mos nturn0 nfet_01v8_lvt 6.4 $yn 2 0.15 1
+mos nsink0 nfet_01v8_lvt 7.6 $yn 2 0.15 1
+mos nsink1 nfet_01v8_lvt 8.8 $yn 2 0.15 1
+mos nturn1 nfet_01v8_lvt 10.0 $yn 2 0.15 1
+dummy n5 11.2 $yn 2 0.15 11.2 nfet_01v8_lvt
+via1 11.2 [expr {$yn - 0.3}]
+mos b1n nfet_01v8 12.6 $yn 2 0.15 1
+mos b2n1 nfet_01v8 14.2 $yn 1 0.15 1
+mos b2n2 nfet_01v8 15.4 $yn 1 0.15 1
+foreach name {nturn0 nsink0 nsink1 nturn1 b1n b2n1 b2n2} {
   via1 [sx $name 0] [expr {$yn - 0.3}]
   padfill $name -1
 }
@@ -193,19 +208,22 @@ via12 [expr {$xleft + 0.3}] 14.5
 via12 [expr {$xleft + 0.3}] 24.5
 wire metal3 0.5 [expr {$xleft + 0.3}] 14.5 [expr {$xleft + 0.3}] 24.5
 
-# turn diode drain onto the shared gate bar, then down to the turn drains
-rect metal1 [expr {[gx nturn 0] - 0.23}] [expr {$yn + 0.71}] [expr {[gx nsink 0] + 0.23}] [expr {$yn + 0.88}]
-rect metal1 [expr {[sx nturn 1] - 0.115}] [expr {$yn + 0.3}] [expr {[sx nturn 1] + 0.115}] [expr {$yn + 0.8}]
-set yturn [expr {$yn + 0.9}]
+# turn diode drains onto the gate bar of all four, then down to the turn drains
+rect metal1 [expr {[gx nturn0 0] - 0.23}] [expr {$yn + 1.21}] [expr {[gx nturn1 0] + 0.23}] [expr {$yn + 1.38}]
+foreach name {nturn0 nturn1} {
+  rect metal1 [expr {[sx $name 1] - 0.115}] [expr {$yn + 0.8}] [expr {[sx $name 1] + 0.115}] [expr {$yn + 1.3}]
+}
+set yturn [expr {$yn + 1.3}]
 via1 $xturn $yturn
 via2 $xturn $yturn
 via2 $xturn $ym
 wire metal3 0.5 $xturn $ym $xturn $yturn
 
-# cmp to the src drains, the sink drain and the first inverter's gates
-set xsink [sx nsink 1]
+# cmp to the src drains, both sink drains and the first inverter's gates
+set xsink [sx nsink1 1]
+via1 [sx nsink0 1] [expr {$yn + 0.3}]
 via1 $xsink [expr {$yn + 0.3}]
-wire metal2 0.4 $xsink [expr {$yn + 0.3}] $xsink $ytrack 12.6 $ytrack
+wire metal2 0.4 [sx nsink0 1] [expr {$yn + 0.3}] $xsink [expr {$yn + 0.3}] $xsink $ytrack 12.6 $ytrack
 via2 $xcmp [expr {$ym + 0.9}]
 via2 $xcmp $ytrack
 wire metal3 0.5 $xcmp [expr {$ym + 0.9}] $xcmp $ytrack
@@ -214,9 +232,9 @@ gatevia b1n 1 $ytrack
 # inverter pmos in a well of their own above
 set yi 35.9
 set ycmp_p [expr {$yi - 2.9}]
-mos b1p pfet_01v8 12.6 $yi 4 0.15 1
-mos b2p1 pfet_01v8 14.2 $yi 3 0.15 1
-mos b2p2 pfet_01v8 15.4 $yi 3 0.15 1
+mos b1p pfet_01v8_lvt 12.6 $yi 3.2 0.35 1
+mos b2p1 pfet_01v8 14.2 $yi 2 0.15 1
+mos b2p2 pfet_01v8 15.4 $yi 2 0.15 1
 set yvdd [expr {$yi - 0.6}]
 foreach name {b1p b2p1 b2p2} {
   via1 [sx $name 0] $yvdd
@@ -240,8 +258,8 @@ via1 [sx b1n 1] [expr {$yn + 0.3}]
 wire metal2 0.4 [sx b1n 1] [expr {$yn + 0.3}] $xmid [expr {$yn + 0.3}]
 via1 [sx b1p 1] [expr {$yi + 0.5}]
 wire metal2 0.4 [sx b1p 1] [expr {$yi + 0.5}] $xmid [expr {$yi + 0.5}]
-rect metal1 [expr {[gx b2n1 0] - 0.23}] [expr {$yn + 0.96}] [expr {[gx b2n2 0] + 0.23}] [expr {$yn + 1.13}]
-rect metal1 [expr {[gx b2p1 0] - 0.23}] [expr {$yi - 1.88}] [expr {[gx b2p2 0] + 0.23}] [expr {$yi - 1.71}]
+rect metal1 [expr {[gx b2n1 0] - 0.23}] [expr {$yn + 0.71}] [expr {[gx b2n2 0] + 0.23}] [expr {$yn + 0.88}]
+rect metal1 [expr {[gx b2p1 0] - 0.23}] [expr {$yi - 1.38}] [expr {[gx b2p2 0] + 0.23}] [expr {$yi - 1.21}]
 gatevia b2n1 1 $ytrack
 gatevia b2p1 -1 $ycmp_p
 wire metal2 0.4 $xmid $ytrack [gx b2n1 0] $ytrack
