@@ -50,7 +50,7 @@ else
   destroy all
 end
 
-* released at the calibrated code
+* released at the calibrated code, mc still low
 alterparam code = $code_cal
 alterparam derated = 0
 reset

@@ -22,10 +22,10 @@ xturnd turn turn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=
 xsink cmp turn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 1:1 of xturnd
 
 * clock buffer
-* the first inverter must trip near the middle of cmp at every corner, where a regular pfet left it near
-* 0.45 V at ss_cold, so its pfet is lvt
+* cmp swings from about 0.1 to 1.5 V at ss_cold. The first inverter's lvt pfet lifts its trip point toward
+* the middle, 0.84 V at ss_cold and 0.96 V at ff_cold, where a regular 4:1 pair tripped at 0.75 V at ss_cold.
 xbuf1n mid cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the trip point with xbuf1p
-xbuf1p mid cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ with xbuf1n, trips at 0.8 V at ss_cold
+xbuf1p mid cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 3.2 um centres the extracted duty cycles, 43 to 57 % over corners and crossings
 xbuf2n pclk mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ five tspc clock inputs and their wire
 xbuf2p pclk mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ balanced threshold
 

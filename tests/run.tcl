@@ -361,7 +361,7 @@ expect "failing rate: a missing window end fails" \
 # pclk duty and delay behind a differential drive of period 4 t_in at 2.7 GHz: pclk rises delay
 # after each falling crossing of the drive and stays high for high; skip drops one pclk pulse and
 # drive_stop ends the drive's edges after that many periods
-proc duty_case {name delay high {skip -1} {drive_stop 1000} {extra -1}} {
+proc duty_case {name delay high {skip -1} {drive_stop 1000} {extra -1} {drive_node q_p}} {
     global root work
     set period [expr {4/2.7e9}]
     set edge 20e-12
@@ -384,7 +384,7 @@ proc duty_case {name delay high {skip -1} {drive_stop 1000} {extra -1}} {
     set t_stop [expr {26*$period}]
     set lines [list "* $name" "vdd vdd 0 1.8" "vp q_p 0 pwl([join $drive { }])" "vn q_n 0 1.5" \
         "vc pclk 0 pwl([join $clock { }])" "rc pclk 0 1k" .control "tran 2p $t_stop 0 2p" \
-        {set drive_p = "v(q_p)"} {set drive_n = "v(q_n)"} {set probe = "v(pclk)"} \
+        "set drive_p = \"v($drive_node)\"" {set drive_n = "v(q_n)"} {set probe = "v(pclk)"} \
         "set t_start = [expr {4.5*$period}]" "set cycles = 12" \
         ".include [file join $root benches lib duty_delay.ctl]" "print duty_pct delay_ps" .endc .end]
     set deck [file join $work duty_$name.sp]
@@ -405,6 +405,8 @@ foreach {name skip drive_stop extra} {missing_pclk_pulse 9 1000 -1 drive_stops 1
     lassign [duty_case $name 450e-12 [expr {0.4*$period}] $skip $drive_stop $extra] got_duty got_delay
     expect "pclk duty: $name fails" {$got_duty == 0 && $got_delay == -1} "(got '$got_duty' '$got_delay')"
 }
+lassign [duty_case unknown_drive 450e-12 [expr {0.4*$period}] -1 1000 -1 q_x] got_duty got_delay
+expect "pclk duty: a drive node that is not there fails" {$got_duty == 0 && $got_delay == -1} "(got '$got_duty' '$got_delay')"
 
 # stub core in place of the core bench, with a known boundary; the deck's header carries vdd and
 # the stub's parameters

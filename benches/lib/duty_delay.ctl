@@ -1,6 +1,6 @@
 * pclk duty cycle and delay from the drive's falling zero crossing to pclk rising, over cycles periods
-* needs: drive_p and drive_n (the differential input), probe, t_start, cycles; sets duty_pct and delay_ps (the mean),
-* delay_max_ps
+* needs: drive_p and drive_n (the differential input), probe, t_start, cycles
+* sets duty_pct, delay_ps (the mean) and delay_max_ps
 * a missing or extra pclk edge, seen as a pclk period more than a tenth off the drive's, gives
 * duty_pct = 0 and delay_ps = -1, which fail their rows
 let threshold = 0.5*v(vdd)[0]
