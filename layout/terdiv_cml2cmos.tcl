@@ -130,7 +130,6 @@ set index 0
 foreach role $pmos_row {
   set x [expr {$xc + ($index - $pmos_last / 2.0) * 1.4}]
   set name m$index
-  set role_of($name) $role
   mos $name pfet_01v8_lvt $x $ym 4 0.35 1
   switch $role {
     dummy {
