@@ -10,7 +10,7 @@ module logic_bench;
     localparam int  RESET_DELAY = 10;
 
     logic       ref_clock = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n;
     logic [7:0] target = '0;
     logic [3:0] code;
     logic       hold4;
@@ -77,9 +77,15 @@ module logic_bench;
     real drop_amplitude = 0.0;
     int  drop_code = -1;
     int  reset_code = -1;
+    int  still_codes = 0;
+    int  still_edges = 0;
     int  want_code;
     int  want_fail;
     int  want_cycles;
+
+    // a case that starts with the prescaler stopped sees no div32 edge below still_codes
+    always @(posedge div32)
+        if (rst_n && code < still_codes) still_edges++;
 
     task automatic search(output int cycles, output int last_step, output int hold_fall, output bit reset_taken);
         int         at_code = 0;
@@ -147,9 +153,13 @@ module logic_bench;
         if ($value$plusargs("drop_code=%d", drop_code) && !$value$plusargs("drop_amplitude=%f", drop_amplitude))
             $fatal(1, "+drop_code needs +drop_amplitude");
         void'($value$plusargs("reset_code=%d", reset_code));
+        void'($value$plusargs("still_codes=%d", still_codes));
 
-        // reset
-        #(3 * REF_PERIOD + 7.0);
+        // reset; rst_n falls from unknown, as at power-up, because an initial low value gives the
+        // asynchronous resets no edge and a stopped prescaler gives div32 none either
+        #1.0;
+        rst_n = 1'b0;
+        #(3 * REF_PERIOD + 6.0);
         check(outputs_known(), "outputs known in reset");
         check(reset_values(), "reset values");
         release_reset();
@@ -162,6 +172,7 @@ module logic_bench;
         check(code == want_code, $sformatf("code %0d, expected %0d", code, want_code));
         check(fail == want_fail, $sformatf("fail %b, expected %0d", fail, want_fail));
         check(cycles == want_cycles, $sformatf("%0d cycles, expected %0d", cycles, want_cycles));
+        check(still_edges == 0, $sformatf("%0d div32 edges below code %0d", still_edges, still_codes));
         check(cycles <= LIMIT, $sformatf("%0d cycles within %0d", cycles, LIMIT));
         check(!hold4 && hold_fall == cycles, "hold4 falls with done");
         if (want_fail == 0) begin

@@ -19,22 +19,28 @@ module terdiv_model (
     real gamma = 0.0;
     real beta = 0.0;
     real amp_floor_v = 0.0;
-    real fmin_hz = 0.0;
-    real fail_code_low = 0.0;
-    real fail_low_hz = 0.0;
-    real fail_code_high = 0.0;
-    real fail_high_hz = 0.0;
+    real knee_floor_units = 0.0;
+    real knee_power = 0.0;
+    real fmin_fit_hz = 0.0;
+    real fmin_units = 0.0;
+    real fmin_power = 0.0;
+    real lowest_passing_code = 0.0;
+    real fail_table [16];
     real base_units = 12.0;
     real derate = 1.0 / 6.0;
     bit  loaded = 1'b0;
+    bit  dividing_only = 1'b0;
 
-    string required [11] = '{"fmax_fit_hz", "code_fit", "alpha", "gamma", "beta", "amp_floor_v", "fmin_hz",
-                             "fail_code_low", "fail_low_hz", "fail_code_high", "fail_high_hz"};
+    string required [12] = '{"fmax_fit_hz", "code_fit", "alpha", "gamma", "beta", "amp_floor_v",
+                             "knee_floor_units", "knee_power", "fmin_fit_hz", "fmin_units", "fmin_power",
+                             "lowest_passing_code"};
 
     real units;
     real x;
     real units_fit;
+    real knee;
     real fmax_hz;
+    real fmin_hz;
     real fail_hz;
     int unsigned changes = 0;
 
@@ -61,6 +67,17 @@ module terdiv_model (
         return 1'b0;
     endfunction
 
+    // index of a fail_hz_K name, -1 for any other name
+    function automatic int table_index(input string name);
+        string digits;
+        if (name.len() < 9 || name.len() > 10 || name.substr(0, 7) != "fail_hz_") return -1;
+        digits = name.substr(8, name.len() - 1);
+        for (int i = 0; i < digits.len(); i++)
+            if (digits[i] < "0" || digits[i] > "9") return -1;
+        if (digits.len() == 2 && digits[0] == "0") return -1;
+        return digits.atoi();
+    endfunction
+
     task automatic read_parameters;
         string path;
         string line;
@@ -70,8 +87,11 @@ module terdiv_model (
         integer file;
         integer number;
         integer equals;
+        integer index;
         real value;
 
+        dividing_only = $test$plusargs("dividing_only");
+        foreach (fail_table[k]) fail_table[k] = -1.0;
         if (!$value$plusargs("model_params=%s", path))
             $fatal(1, "terdiv_model: no +model_params=PATH");
         file = $fopen(path, "r");
@@ -92,19 +112,23 @@ module terdiv_model (
                 $sscanf(line.substr(equals + 1, line.len() - 1), "%f%s", value, extra) != 1)
                 $fatal(1, "terdiv_model: %s line %0d is not 'name = value'", path, number);
 
+            index = table_index(name);
             if (name == "fmax_fit_hz") fmax_fit_hz = value;
             else if (name == "code_fit") code_fit = value;
             else if (name == "alpha") alpha = value;
             else if (name == "gamma") gamma = value;
             else if (name == "beta") beta = value;
             else if (name == "amp_floor_v") amp_floor_v = value;
-            else if (name == "fmin_hz") fmin_hz = value;
-            else if (name == "fail_code_low") fail_code_low = value;
-            else if (name == "fail_low_hz") fail_low_hz = value;
-            else if (name == "fail_code_high") fail_code_high = value;
-            else if (name == "fail_high_hz") fail_high_hz = value;
+            else if (name == "knee_floor_units") knee_floor_units = value;
+            else if (name == "knee_power") knee_power = value;
+            else if (name == "fmin_fit_hz") fmin_fit_hz = value;
+            else if (name == "fmin_units") fmin_units = value;
+            else if (name == "fmin_power") fmin_power = value;
+            else if (name == "lowest_passing_code") lowest_passing_code = value;
             else if (name == "base_units") base_units = value;
             else if (name == "derate") derate = value;
+            else if (index >= 0 && index < 16 && value >= 0.0) fail_table[index] = value;
+            else if (index >= 0 && index < 16) $fatal(1, "terdiv_model: %s line %0d gives a negative rate", path, number);
             else $fatal(1, "terdiv_model: %s line %0d has the unknown name %s", path, number, name);
             if (contains(seen, {" ", name, " "}))
                 $fatal(1, "terdiv_model: %s gives %s twice", path, name);
@@ -118,27 +142,47 @@ module terdiv_model (
 
         units_fit = base_units + code_fit;
         if (fmax_fit_hz <= 0.0 || units_fit <= 0.0 || base_units <= 0.0 || derate < 0.0 || derate >= 1.0 ||
-            amp_floor_v < 0.0 || fmin_hz < 0.0 || fail_low_hz < 0.0 || fail_high_hz < 0.0 ||
-            !is_code(fail_code_low) || !is_code(fail_code_high) || fail_code_low > fail_code_high)
+            amp_floor_v < 0.0 || knee_floor_units < 0.0 || knee_power <= 0.0 ||
+            fmin_fit_hz < 0.0 || fmin_units <= 0.0 ||
+            !is_code(lowest_passing_code) || lowest_passing_code < 1.0)
             $fatal(1, "terdiv_model: %s has a value out of range", path);
+
+        // failing rates, one for each code below the lowest passing one and none above
+        foreach (fail_table[k]) begin
+            if (k < lowest_passing_code && fail_table[k] < 0.0 && !dividing_only)
+                $fatal(1, "terdiv_model: %s has no fail_hz_%0d for a code below the lowest passing one", path, k);
+            if (k >= lowest_passing_code && contains(seen, $sformatf(" fail_hz_%0d ", k)))
+                $fatal(1, "terdiv_model: %s gives fail_hz_%0d at or above the lowest passing code", path, k);
+        end
     endtask
 
     // divide or fail at the present inputs
-    // an unknown code or hold4 leaves the tail undefined, which is taken as a prescaler that stands still
-    // a failing prescaler runs at fail_low_hz at fail_code_low and below, at fail_high_hz above it,
-    // the rates that the core gave at those codes with the input applied
+    //   units   = (base_units + code) x (1 - hold4 x derate)
+    //   fmax    = fmax_fit x exp(alpha x + gamma x^2) x (amplitude / 0.2)^beta x knee,  x = ln(units / (base_units + code_fit))
+    //   knee    = 1 - (knee_floor / units)^knee_power above the floor, 0 at or below it
+    //   fmin    = fmin_fit x (fmin_units / units)^fmin_power
+    //   divides = amplitude >= amp_floor and fmin <= frequency <= fmax, and never where fmin >= fmax
+    // an unknown code or hold4 leaves the tail undefined, which is taken as a prescaler that stands still;
+    // a failing code above the table runs at the rate of the table's top code, and with +dividing_only,
+    // for a harness that never meets the failing state, a failing prescaler stands still
     task automatic evaluate;
         if (!loaded || $isunknown(code) || $isunknown(hold4)) begin
             units = 0.0;
             fmax_hz = 0.0;
+            fmin_hz = 0.0;
             fail_hz = 0.0;
             divides = 1'b0;
         end else begin
-            fail_hz = code <= fail_code_low ? fail_low_hz : fail_high_hz;
+            if (dividing_only) fail_hz = 0.0;
+            else if (code < lowest_passing_code) fail_hz = fail_table[code];
+            else fail_hz = fail_table[int'(lowest_passing_code) - 1];
             units = (base_units + code) * (1.0 - derate * hold4);
             x = $ln(units / units_fit);
-            fmax_hz = amplitude > 0.0 ? fmax_fit_hz * $exp(alpha * x + gamma * x * x) * (amplitude / 0.2) ** beta : 0.0;
-            divides = amplitude >= amp_floor_v && frequency <= fmax_hz && frequency >= fmin_hz;
+            knee = units > knee_floor_units ? 1.0 - (knee_floor_units / units) ** knee_power : 0.0;
+            fmax_hz = amplitude > 0.0 ?
+                fmax_fit_hz * $exp(alpha * x + gamma * x * x) * (amplitude / 0.2) ** beta * knee : 0.0;
+            fmin_hz = fmin_fit_hz * (fmin_units / units) ** fmin_power;
+            divides = amplitude >= amp_floor_v && fmin_hz < fmax_hz && frequency >= fmin_hz && frequency <= fmax_hz;
         end
         changes++;
     endtask

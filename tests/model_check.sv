@@ -90,12 +90,15 @@ module model_check;
         div32_hz(value);
         $display("fmin_div32_hz = %.6e", value);
 
-        // failing rate by code, below the floor
+        // failing rate by code, below the floor; a code that stands still gives no edge in 2 us
         frequency = 1.0e9;
         amplitude = 0.049;
         for (int k = 0; k < 4; k++) begin
             code = 4'(k);
-            div32_hz(value);
+            #1000.0;
+            div32_edges(2.0e6, edges);
+            if (edges == 0) value = 0.0;
+            else div32_hz(value);
             $display("fail_code_%0d_div32_hz = %.6e", k, value);
         end
         $finish(0);

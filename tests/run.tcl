@@ -233,38 +233,70 @@ set model [file join $root model terdiv_model.sv]
 set known [file join $root tests cases model_known.params]
 set program [file join $work model_fmax.vvp]
 exec iverilog -g2012 -o $program $model [file join $root benches model_fmax_harness.sv]
+proc model_edges {parameters arguments} {
+    global program
+    set status [catch {exec vvp -n $program +model_params=$parameters +dividing_only {*}$arguments} report]
+    return [list $status [deck::values $report fmax_model_hz] [deck::values $report fmin_model_hz]]
+}
+proc close_to {got expected tolerance} {
+    if {[llength $got] != 1} {
+        return 0
+    }
+    if {$expected == 0} {
+        return [expr {$got == 0}]
+    }
+    return [expr {abs($got/$expected - 1) < $tolerance}]
+}
 foreach {name code amplitude expected} {code_6 6 0.2 3.286335e9 code_0_at_100_mv 0 0.1 2.256362e9} {
-    set status [catch {exec vvp -n $program +model_params=$known +code=$code +amplitude=$amplitude} report]
-    set got [deck::values $report fmax_model_hz]
-    expect "model fmax $name" {$status == 0 && [llength $got] == 1 && abs($got/$expected - 1) < 1e-5} "(got '$got', expected $expected)"
+    lassign [model_edges $known [list +code=$code +amplitude=$amplitude]] status got
+    expect "model fmax $name" {$status == 0 && [close_to $got $expected 1e-5]} "(got '$got', expected $expected)"
 }
 set curved [file join $root tests cases model_curved.params]
 foreach {name code amplitude expected} {curved_code_12 12 0.2 3.623272e9 curved_code_1_at_100_mv 1 0.1 2.046252e9} {
-    set status [catch {exec vvp -n $program +model_params=$curved +code=$code +amplitude=$amplitude} report]
-    set got [deck::values $report fmax_model_hz]
-    expect "model fmax $name" {$status == 0 && [llength $got] == 1 && abs($got/$expected - 1) < 1e-5} "(got '$got', expected $expected)"
+    lassign [model_edges $curved [list +code=$code +amplitude=$amplitude]] status got
+    expect "model fmax $name" {$status == 0 && [close_to $got $expected 1e-5]} "(got '$got', expected $expected)"
 }
+
+# knee and lowest frequency: a band held and derated, an empty band, a code under the floor, and
+# the band released
+set knee_set [file join $root tests cases model_knee.params]
+foreach {name arguments high low} {
+    held_code_6 {+code=6 +held} 2.965412e9 1.0e9
+    held_code_4 {+code=4 +held} 2.484556e9 1.423828e9
+    held_code_3_empty_band {+code=3 +held} 0 0
+    held_code_2_under_floor {+code=2 +held} 0 0
+    released_code_6 {+code=6} 3.285347e9 0.578704e9
+} {
+    lassign [model_edges $knee_set $arguments] status got_high got_low
+    expect "model band $name" {$status == 0 && [close_to $got_high $high 1e-5] && [close_to $got_low $low 1e-5]} \
+        "(got '$got_high' and '$got_low', expected $high and $low)"
+}
+
 set check [file join $work model_check.vvp]
 exec iverilog -g2012 -o $check $model [file join $root tests model_check.sv]
 set status [catch {exec vvp -n $check +model_params=$known} report]
 foreach {name expected} {
     released_sel0 256 released_sel15 271 released_above_div32_hz 75e6 held_below_ratio 32
     held_above_div32_hz 75e6 floor_div32_hz 75e6 floor_ratio 32 fmin_div32_hz 75e6
-    fail_code_0_div32_hz 50e6 fail_code_1_div32_hz 50e6 fail_code_2_div32_hz 75e6 fail_code_3_div32_hz 75e6
+    fail_code_0_div32_hz 0 fail_code_1_div32_hz 50e6 fail_code_2_div32_hz 75e6 fail_code_3_div32_hz 75e6
 } {
     set got [deck::values $report $name]
-    expect "model $name" {$status == 0 && [llength $got] == 1 && abs($got/$expected - 1) < 1e-4} "(got '$got', expected $expected)"
+    expect "model $name" {$status == 0 && [close_to $got $expected 1e-4]} "(got '$got')"
 }
 set status [catch {exec vvp -n $check +model_params=$curved +still} report]
 set got [deck::values $report still_div32_edges]
 expect "model: a failing rate of 0 stands still" {$status == 0 && $got eq "0"} "(got '$got')"
 foreach {name file} {
-    garbled model_garbled.params missing model_missing.params unknown model_unknown.params
-    no_gamma model_no_gamma.params failing_codes_out_of_order model_fail_order.params
+    garbled model_garbled.params missing_table_entry model_missing.params unknown model_unknown.params
+    no_gamma model_no_gamma.params no_knee model_no_knee.params no_lowest_passing_code model_no_lowest.params
+    table_entry_at_the_passing_code model_table_above.params garbled_table_name model_table_name.params
+    negative_rate model_table_negative.params
 } {
     expect "model: refuses the $name parameter file" \
-        {[catch {exec vvp -n $program +model_params=[file join $root tests cases $file] +code=6}]}
+        {[catch {exec vvp -n $check +model_params=[file join $root tests cases $file]}]}
 }
+expect "model: reads a file without its failing table +dividing_only" \
+    {[lindex [model_edges [file join $root tests cases model_missing.params] {+code=6}] 0] == 0}
 
 # fit codes: five and two below the calibrated code and three above, at least two from it,
 # the nearest free codes where the range ends
@@ -317,6 +349,71 @@ foreach {name alpha gamma derate} {bending 1.06454 -1.10045 0.2 rising 0.8 0.35 
 }
 expect "fit derate: a frequency over the top of the curve fails" {[catch {fit_derate 1.06454 -1.10045 4 3.2e9 9 5e9}]}
 
+# knee on synthetic points: a smooth law of known alpha and gamma times a knee of known floor, with a
+# known derate; the released and derated points give back the floor, the derate and the law
+proc synthetic_knee_hz {alpha gamma floor units {reference 16.0}} {
+    set x [expr {log($units/$reference)}]
+    return [expr {3.2e9*exp($alpha*$x + $gamma*$x*$x)*[knee $floor $units]}]
+}
+foreach {name alpha gamma derate floor codes knee_code} {
+    ff_cold_like 1.2 -1.1 0.1636 12.1 {3 4 9} 4
+    low_code_under_the_knee_code 1.0 -1.0 0.1667 11.5 {1 4 9} 4
+    high_codes 1.0 -0.8 0.16 15.0 {7 10 15} 10
+    no_knee 1.1 -1.0 0.165 0 {1 4 9} 4
+} {
+    lassign $codes code_low code_mid code_high
+    set points {}
+    set reference [expr {12.0 + $code_mid}]
+    foreach code $codes {
+        lappend points [synthetic_knee_hz $alpha $gamma $floor [expr {12.0 + $code}] $reference]
+    }
+    set amp_v 0.04
+    set amp_freq_hz [expr {[lindex $points 1]*pow($amp_v/0.2, 0.2)}]
+    set derated_hz [synthetic_knee_hz $alpha $gamma $floor [expr {(12.0 + $code_high)*(1 - $derate)}] $reference]
+    set knee_hz [synthetic_knee_hz $alpha $gamma $floor [expr {(12.0 + $knee_code)*(1 - $derate)}] $reference]
+    set status [catch {fit_through $code_low $code_mid $code_high {*}$points $amp_freq_hz $amp_v $derated_hz $knee_code $knee_hz} got]
+    expect "knee fit $name" {$status == 0 && abs([dict get $got floor] - $floor) < 1e-6 && abs([dict get $got derate] - $derate) < 1e-6 \
+        && abs([dict get $got alpha] - $alpha) < 1e-6 && abs([dict get $got gamma] - $gamma) < 1e-6 && abs([dict get $got beta] - 0.2) < 1e-6} \
+        "(got '$got', expected floor $floor, derate $derate)"
+}
+
+# a knee point far under the smooth law needs a floor above the lowest released fit point and fails
+set points [lmap code {1 4 9} {synthetic_knee_hz 1.2 -1.1 11.5 [expr {12.0 + $code}]}]
+set derated_hz [synthetic_knee_hz 1.2 -1.1 11.5 [expr {21*(1 - 0.1636)}]]
+set status [catch {fit_through 1 4 9 {*}$points [lindex $points 1] 0.04 $derated_hz 4 1e8} got]
+expect "knee fit: a floor above the lowest fit point fails" {$status != 0 && [string match "*needs a floor at or above*" $got]} "(got '$got')"
+
+# the decision: the lowest units at which the fitted model reaches 2.7 GHz, inside the fit or an error
+set fit [dict create alpha 1.0 gamma 0 code_mid 4 mid_smooth 3.2e9 floor 0]
+set want [expr {16*2.7/3.2}]
+expect "decision units on a straight law" {abs([decision_units $fit 2.7e9] - $want) < 0.002} "(got '[decision_units $fit 2.7e9]', expected $want)"
+expect "decision inside the fit passes" {![catch {check_decision $fit {13.4 16 21}}]}
+expect "decision below the lowest fit point fails" {[catch {check_decision $fit {13.6 16 21}}]}
+expect "decision units where the model never reaches 2.7 GHz" {[decision_units [dict replace $fit mid_smooth 1e9] 2.7e9] == -1}
+
+# lowest frequency as a power of the units, from two points in either order
+foreach {name power} {cube 3 square 2 flat 0} {
+    set got [fit_low_edge 13.4 [expr {1.0e9*pow(18/13.4, $power)}] 18 1.0e9]
+    set other [fit_low_edge 18 1.0e9 13.4 [expr {1.0e9*pow(18/13.4, $power)}]]
+    expect "low edge law $name" {abs($got - $power) < 1e-9 && abs($other - $power) < 1e-9} "(got '$got' and '$other')"
+}
+expect "low edge law: equal units fail" {[catch {fit_low_edge 16 1e9 16 2e9}]}
+expect "low edge law: a missing edge fails" {[catch {fit_low_edge 13.4 0 18 1e9}]}
+
+# agreement codes: the lowest passing code, the calibrated code and the highest code off the fit
+foreach {passing code fit_codes expected} {
+    5 6 {1 4 9 4} {5 6 15}
+    12 13 {8 11 15 11} {12 13 14}
+    11 12 {7 10 15 10} {11 12 14}
+    13 14 {9 11 12 12} {13 14 15}
+    14 15 {10 12 13 13} {14 15}
+    15 15 {10 12 13 14} {15}
+    7 8 {3 6 11 6} {7 8 15}
+} {
+    set got [agreement_codes $passing $code $fit_codes]
+    expect "agreement codes at lowest passing $passing, calibrated $code" {$got eq $expected} "(got '$got', expected '$expected')"
+}
+
 # window count: div32 periods in 32 reference cycles; fin/4 at 2.7 GHz gives the target
 expect "window count of fin/4 at 2.7 GHz" {abs([window_count 675e6] - 135) < 1e-9} "(got '[window_count 675e6]')"
 expect "window count of fin/5 at 2.7 GHz" {abs([window_count 540e6] - 108) < 1e-9} "(got '[window_count 540e6]')"
@@ -365,7 +462,8 @@ set env(SIGNOFF_CORNER) stub
 set stub_defaults {
     vdd 1.8 stub_fmax_fit 3.2e9 stub_code_fit 4 stub_alpha 1 stub_gamma -1 stub_beta 0.05
     stub_amp_floor 0.03 stub_fail_hz 5.4e8 stub_fail_slope 0.01 stub_still_level 0
-    stub_derate 0.1666666667 stub_least_code 0
+    stub_derate 0.1666666667 stub_least_code 0 stub_knee_floor 0 stub_knee_power 20
+    stub_fmin_fit 0.5e9 stub_fmin_units 16 stub_fmin_power 2 stub_still_codes 0
 }
 
 proc stub_setup {name settings} {
@@ -384,13 +482,32 @@ proc stub_setup {name settings} {
     return $values
 }
 
-# the stub's highest divide frequency, from its parameters
+# the stub's highest and lowest divide frequencies, from its parameters
 proc stub_fmax {settings code derated amplitude} {
     global stub_defaults
     set values [dict merge $stub_defaults $settings]
     dict with values {}
-    set x [expr {log((12.0 + $code)*(1 - $derated*$stub_derate)/(12 + $stub_code_fit))}]
-    return [expr {$stub_fmax_fit*exp($stub_alpha*$x + $stub_gamma*$x*$x)*pow($amplitude/0.2, $stub_beta)}]
+    set units [expr {(12.0 + $code)*(1 - $derated*$stub_derate)}]
+    set x [expr {log($units/(12 + $stub_code_fit))}]
+    set knee [expr {$units > $stub_knee_floor ? 1 - pow($stub_knee_floor/$units, $stub_knee_power) : 0}]
+    return [expr {$stub_fmax_fit*exp($stub_alpha*$x + $stub_gamma*$x*$x)*pow($amplitude/0.2, $stub_beta)*$knee}]
+}
+proc stub_fmin {settings code derated} {
+    global stub_defaults
+    set values [dict merge $stub_defaults $settings]
+    dict with values {}
+    set units [expr {(12.0 + $code)*(1 - $derated*$stub_derate)}]
+    return [expr {$stub_fmin_fit*pow($stub_fmin_units/$units, $stub_fmin_power)}]
+}
+
+# lowest code that the stub divides 2.7 GHz at, held and derated
+proc stub_passing {settings} {
+    for {set code 0} {$code <= 15} {incr code} {
+        if {[stub_fmax $settings $code 1 0.2] >= 2.7e9 && [stub_fmin $settings $code 1] <= 2.7e9} {
+            return $code
+        }
+    }
+    return -1
 }
 
 # stub settings whose derated fmax crosses 2.7 GHz half a code below the given code
@@ -502,43 +619,70 @@ set log [run_stub_bench fmax {} fmax]
 set got [deck::values $log fmax_ghz]
 expect "fmax deck" {[within $got [expr {($fmax_6 - 3.2e9/64)/1e9}] [expr {$fmax_6/1e9}]]} "(got '$got', expected [expr {$fmax_6/1e9}] less one step)"
 
-# model fit on the stub: calibrated code, fit figures within their search's resolution, the
-# derate, the failing rates at the two codes below the lowest passing one, and a parameter file
-# that the model reads
-stub_setup fit {}
+# model fit on the stub with a knee: calibrated code, fit figures within their search's resolution,
+# the derate, the floor, the lowest frequency, the failing table and a parameter file that the
+# model reads back
+set knee_stub {stub_knee_floor 11.5 stub_still_codes 2}
+stub_setup fit $knee_stub
 set parameters [file join $folder terdiv_model.params]
-set status [catch {fit_model $parameters 1} fit]
+set status [catch {fit_model $parameters} fit]
 expect "fit: runs on the stub" {$status == 0} "($fit)"
 if {$status == 0} {
-    set got [dict with fit {list $code $passing $code_low $code_mid $code_high $fail_code_low $fail_code_high}]
-    expect "fit: codes" {$got eq {6 5 1 4 9 3 4}} "(got '$got')"
-    foreach {key code} {low_hz 1 mid_hz 4 high_hz 9} {
-        set want [stub_fmax {} $code 0 0.2]
+    set passing [stub_passing $knee_stub]
+    set code [expr {$passing + 1}]
+    set want [list $code $passing {*}[fit_codes $code] [expr {$passing - 1}]]
+    set got [dict with fit {list $code $passing $code_low $code_mid $code_high $knee_code}]
+    expect "fit: codes" {$got eq $want} "(got '$got', expected '$want')"
+    lassign $want - - code_low code_mid code_high knee_code
+    foreach {key fit_code} [list low_hz $code_low mid_hz $code_mid high_hz $code_high] {
+        set want [stub_fmax $knee_stub $fit_code 0 0.2]
         expect "fit: $key" {[within [dict get $fit $key] [expr {$want/1.015}] $want]} "(got '[dict get $fit $key]', expected $want)"
     }
-    set want [stub_fmax {} 9 1 0.2]
-    expect "fit: held and derated at code 9" {[within [dict get $fit derated_hz] [expr {$want/1.003}] $want]} "(got '[dict get $fit derated_hz]', expected $want)"
+    set want [stub_fmax $knee_stub $code_high 1 0.2]
+    expect "fit: held and derated at code $code_high" {[within [dict get $fit derated_hz] [expr {$want/1.003}] $want]} "(got '[dict get $fit derated_hz]', expected $want)"
+    set want [stub_fmax $knee_stub $knee_code 1 0.2]
+    expect "fit: held and derated at the knee code $knee_code" {[within [dict get $fit knee_hz] [expr {$want/1.003}] $want]} "(got '[dict get $fit knee_hz]', expected $want)"
+    set want [stub_fmin $knee_stub $knee_code 1]
+    expect "fit: lowest frequency at the knee code" {[within [dict get $fit knee_low_hz] $want [expr {$want*1.03}]]} "(got '[dict get $fit knee_low_hz]', expected $want)"
+    set want [stub_fmin $knee_stub $code_mid 0]
+    expect "fit: lowest frequency at code $code_mid" {[within [dict get $fit mid_low_hz] $want [expr {$want*1.03}]]} "(got '[dict get $fit mid_low_hz]', expected $want)"
     expect "fit: derate near the stub's" {abs([dict get $fit derate] - 1/6.0) < 0.02} "(got '[dict get $fit derate]')"
+    expect "fit: floor near the stub's" {abs([dict get $fit floor] - 11.5) < 0.3} "(got '[dict get $fit floor]')"
+    expect "fit: lowest frequency's power near the stub's" {abs([dict get $fit fmin_power] - 2) < 0.3} "(got '[dict get $fit fmin_power]')"
     expect "fit: least amplitude" {[within [dict get $fit amp_v] 0.03 0.045]} "(got '[dict get $fit amp_v]')"
     expect "fit: alpha and gamma near the stub's" {abs([dict get $fit alpha] - 1) < 0.15 && abs([dict get $fit gamma] + 1) < 0.4} \
         "(got alpha '[dict get $fit alpha]', gamma '[dict get $fit gamma]')"
-    foreach {side code} {low 3 high 4} {
-        set want [expr {5.4e8*(1 + 0.01*$code)}]
-        set got [dict get $fit fail_${side}_hz]
-        expect "fit: failing rate at code $code" {abs($got/$want - 1) < 1e-3} "(got '$got', expected $want)"
+    set want {}
+    for {set fail_code 0} {$fail_code < $passing} {incr fail_code} {
+        lappend want [expr {$fail_code < 2 ? 0 : 5.4e8*(1 + 0.01*$fail_code)}]
     }
-    set status [catch {exec vvp -n [file join $work model_fmax.vvp] +model_params=$parameters +code=6} report]
-    set got [deck::values $report fmax_model_hz]
-    expect "fit: the model reads the fitted file" {$status == 0 && [llength $got] == 1 && abs($got/$fmax_6 - 1) < 0.03} "(got '$got', expected $fmax_6)"
+    set close [expr {[dict get $fit fail_codes] eq [lsearch -all [lrepeat $passing x] x] && [llength [dict get $fit table]] == $passing}]
+    foreach got [dict get $fit table] rate $want {
+        if {$close && (($rate == 0 && $got != 0) || ($rate > 0 && abs($got/$rate - 1) > 1e-3))} {
+            set close 0
+        }
+    }
+    expect "fit: failing table, standing still at codes 0 and 1" $close "(got '[dict get $fit table]', expected '$want')"
+    foreach {name arguments want} [list \
+        calibrated_code_released [list +code=$code] [stub_fmax $knee_stub $code 0 0.2] \
+        knee_code_held [list +code=$knee_code +held] [stub_fmax $knee_stub $knee_code 1 0.2] \
+        passing_code_held [list +code=$passing +held] [stub_fmax $knee_stub $passing 1 0.2] \
+        code_15_held {+code=15 +held} [stub_fmax $knee_stub 15 1 0.2]] {
+        lassign [model_edges $parameters $arguments] status got
+        expect "fit: the model reads the fitted file, $name" {$status == 0 && [close_to $got $want 0.01]} "(got '$got', expected $want)"
+    }
+    set status [catch {exec vvp -n $check +model_params=$parameters +still} report]
+    expect "fit: the model reads the fitted failing table" {$status == 0} "($report)"
 }
+stub_setup fit_no_knee {}
+set status [catch {fit_model [file join $folder terdiv_model.params] 0} fit]
+expect "fit: at most a slight knee on a stub without one" {$status == 0 && [knee [dict get $fit floor] [dict get $fit knee_units]] > 0.98} "(got '$fit')"
+expect "fit: no failing table where it is not asked for" {$status == 0 && [dict get $fit table] eq "" && ![regexp -line {^fail_hz} [exec cat [file join $folder fit.log]]]} "(got '$fit')"
 stub_setup fit_quarter {stub_derate 0.25}
-set status [catch {fit_model [file join $folder terdiv_model.params] 1} fit]
+set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
 expect "fit: a derate of a quarter" {$status == 0 && abs([dict get $fit derate] - 0.25) < 0.02} "(got '$fit')"
 set status [catch {exec vvp -n [file join $work model_fmax.vvp] +model_params=[file join $folder terdiv_model.params] +code=6} report]
 expect "fit: the model reads a fitted derate" {$status == 0} "($report)"
-stub_setup fit_released {}
-set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
-expect "fit: released alone, no derated run" {$status == 0 && [dict get $fit derate] eq "" && ![regexp -line {^fit_derated} [exec cat [file join $folder fit.log]]]} "(got '$fit')"
 stub_setup fit_dead_low {stub_least_code 4}
 set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
 expect "fit: low codes that divide nothing give a low fit code above the high one" \
@@ -549,7 +693,7 @@ expect "fit: no low fit code that divides 1.5 GHz fails" {$status != 0 && [strin
 stub_setup fit_still {stub_fail_hz 0}
 set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
 expect "fit: a core that stands still fails at rate 0" \
-    {$status == 0 && [dict get $fit fail_low_hz] == 0 && [dict get $fit fail_high_hz] == 0} "(got '$fit')"
+    {$status == 0 && [llength [dict get $fit table]] == 5 && [lsort -unique [dict get $fit table]] eq "0"} "(got '$fit')"
 stub_setup fit_mid_level {stub_fail_hz 0 stub_still_level 0.5}
 set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
 expect "fit: a failing output with no edge and no rail gives no figure" {$status != 0 && [string match "no failing rate at code*" $fit]} "(got '$fit')"

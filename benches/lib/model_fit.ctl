@@ -1,9 +1,8 @@
-* block runs for the model's parameters at code_low, code_mid and code_high, released, 200 mV,
-* and its failing state at fail_code_low and fail_code_high, held and derated at 2.7 GHz and 200 mV
-* needs: low_codes (a list), code_mid, code_high, fail_code_low, fail_code_high, fit_derated (1: also
-* the highest frequency at code_high held and derated); prints the highest frequency at the three
-* codes and the least amplitude at code_mid, each with its failing point, and the output rate at
-* the two failing codes, where each has one
+* block runs for the model's parameters: the highest frequency at code_low, code_mid and code_high,
+* released, 200 mV, and at code_high and knee_code held and derated, the lowest frequency at knee_code
+* held and derated and at code_mid released, and the least amplitude at code_mid; then the failing
+* rate of each code of fail_codes, held and derated at 2.7 GHz and 200 mV, where fit_failing is 1
+* needs: low_codes (a list), code_mid, code_high, knee_code, fit_failing, fail_codes (a list)
 * the bench rule's windows, so that the fitted model and the bisection judge a point alike
 alterparam derated = 0
 alterparam amp = 0.2
@@ -82,24 +81,92 @@ if low_found eq 1
   end
   set high_hz = $boundary
 
-  * held and derated at code_high, where fit_derated is 1: the tail that the calibration logic runs
-  * is measured, by 4 alone as the logic holds it, to a finer bracket because the logic's decision
-  * turns on a fraction of a percent of it
-  if $fit_derated
-    alterparam derated = 1
-    let derated_pass = 0.8*$high_hz
-    set pass_end = "$&derated_pass"
-    set fail_end = $high_hz
-    set resolution = 1.003
-    set both = 0
+  * held and derated at code_high: the tail that the calibration logic runs is measured, by 4
+  * alone as the logic holds it, to a finer bracket because the logic's decision turns on a
+  * fraction of a percent of it
+  alterparam derated = 1
+  let derated_pass = 0.8*$high_hz
+  set pass_end = "$&derated_pass"
+  set fail_end = $high_hz
+  set resolution = 1.003
+  set both = 0
+  .include edge_search.ctl
+  if $found
+    echo "fit_derated_hz = $boundary"
+    echo "fit_derated_fail_hz = $fail_at"
+  else
+    echo "no closed bracket at code $code_high derated"
+  end
+
+  * held and derated at knee_code, below the decision: the core divides there in a band under
+  * 2.7 GHz, so steps of 4 % down from 2.7 GHz find a passing point before the bisection
+  alterparam code = $knee_code
+  let scan_fail = 2.7e9
+  let knee_found = 0
+  let scan_step = 0
+  while scan_step lt 12
+    let scan_point = scan_fail/1.04
+    set freq = "$&scan_point"
+    alterparam freq = $freq
+    let point_by4 = 1
+    let point_by5 = 0
+    .include point.ctl
+    echo "knee scan freq $freq divides $point_divides"
+    if $point_divides
+      let knee_found = 1
+      break
+    end
+    let scan_fail = scan_point
+    let scan_step = scan_step + 1
+  end
+  if knee_found eq 1
+    set pass_end = "$&scan_point"
+    set fail_end = "$&scan_fail"
     .include edge_search.ctl
     if $found
-      echo "fit_derated_hz = $boundary"
-      echo "fit_derated_fail_hz = $fail_at"
+      echo "fit_knee_hz = $boundary"
+      echo "fit_knee_fail_hz = $fail_at"
     else
-      echo "no closed bracket at code $code_high derated"
+      echo "no closed bracket at code $knee_code derated"
     end
-    alterparam derated = 0
+
+    * lowest frequency at knee_code, from the passing point down
+    set pass_end = $boundary
+    let low_guess = 0.5*$boundary
+    set fail_end = "$&low_guess"
+    set pass_move = 1.2
+    set fail_move = 0.5
+    set resolution = 1.03
+    .include edge_search.ctl
+    if $found
+      echo "fit_knee_low_hz = $boundary"
+      echo "fit_knee_low_fail_hz = $fail_at"
+    else
+      echo "no closed low bracket at code $knee_code derated"
+    end
+    set pass_move = 0.8
+    set fail_move = 1.2
+  else
+    echo "knee_none_from_hz = $&scan_fail"
+  end
+  alterparam derated = 0
+
+  * lowest frequency at code_mid released, by 4 and by 5
+  alterparam code = $code_mid
+  let low_pass = 0.6*$mid_hz
+  let low_fail = 0.2*$mid_hz
+  set pass_end = "$&low_pass"
+  set fail_end = "$&low_fail"
+  set pass_move = 1.2
+  set fail_move = 0.5
+  set resolution = 1.03
+  set both = 1
+  .include edge_search.ctl
+  if $found
+    echo "fit_mid_low_hz = $boundary"
+    echo "fit_mid_low_fail_hz = $fail_at"
+  else
+    echo "no closed low bracket at code $code_mid"
   end
 
   * least amplitude at code_mid, by 4 at 2.45 GHz or below its highest frequency
@@ -128,20 +195,16 @@ if low_found eq 1
   alterparam amp = 0.2
 
   * failing state, with the input applied
-  alterparam code = $fail_code_low
-  .include failing_rate.ctl
-  echo "fail_low_edges = $rate_edges"
-  if $rate_found
-    echo "fail_low_hz = $rate_hz"
-  else
-    echo "no failing rate at code $fail_code_low"
-  end
-  alterparam code = $fail_code_high
-  .include failing_rate.ctl
-  echo "fail_high_edges = $rate_edges"
-  if $rate_found
-    echo "fail_high_hz = $rate_hz"
-  else
-    echo "no failing rate at code $fail_code_high"
+  if $fit_failing
+    foreach fail_code $fail_codes
+      alterparam code = $fail_code
+      .include failing_rate.ctl
+      echo "fail_edges_$fail_code = $rate_edges"
+      if $rate_found
+        echo "fail_hz_$fail_code = $rate_hz"
+      else
+        echo "no failing rate at code $fail_code"
+      end
+    end
   end
 end

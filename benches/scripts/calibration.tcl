@@ -15,7 +15,7 @@ source [file join $root benches scripts model_fit.tcl]
 
 if {[catch {
     set parameters [file join $folder terdiv_model.params]
-    set fit [fit_model $parameters 1]
+    set fit [fit_model $parameters]
     set bisection [dict get $fit code]
 
     # the logic on the model, 2.7 GHz at 200 mV
@@ -44,16 +44,28 @@ if {[catch {
 }
 
 # the failing state on the transistors; the highest failing code must stay clear of the window
-foreach side {low high} {
-    set rate [dict get $fit fail_${side}_hz]
-    puts "fail_${side}_code = [dict get $fit fail_code_$side]"
-    puts "fail_${side}_hz = $rate"
-    puts [format "fail_${side}_count = %.2f" [window_count $rate]]
+foreach fail_code [dict get $fit fail_codes] rate [dict get $fit table] {
+    puts [format "failing rate at code %d: %.4g Hz, %.2f counts" $fail_code $rate [window_count $rate]]
 }
+set passing [dict get $fit passing]
+set top_rate [lindex [dict get $fit table] end]
+puts "fail_high_code = [expr {$passing - 1}]"
+puts "fail_high_hz = $top_rate"
+puts [format "fail_high_count = %.2f" [window_count $top_rate]]
 puts "derated_code = [dict get $fit code_high]"
 puts "derated_hz = [dict get $fit derated_hz]"
 puts [format "derate = %.4f" [dict get $fit derate]]
-puts [format "failing_margin = %.2f" [expr {abs([window_count [dict get $fit fail_high_hz]] - $target) - 1}]]
+puts "knee_code = [dict get $fit knee_code]"
+puts "knee_hz = [dict get $fit knee_hz]"
+puts [format "knee_floor_units = %.3f" [dict get $fit floor]]
+puts [format "decision_units = %.3f" [dict get $fit decision]]
+puts [format "failing_margin = %.2f" [expr {abs([window_count $top_rate] - $target) - 1}]]
+
+# the model's held, derated margin to 2.7 GHz at the lowest passing code and the one below it
+foreach {name margin_code} [list passing $passing below [expr {$passing - 1}]] {
+    set units [expr {($base_units + $margin_code)*(1 - [dict get $fit derate])}]
+    puts [format "model_margin_${name}_pct = %.2f" [expr {100.0*([model_hz $fit $units]/2.7e9 - 1)}]]
+}
 puts "bisection_code = $bisection"
 puts "code = $chosen"
 puts "codes_agree = [expr {$chosen == $bisection ? 1 : 0}]"

@@ -38,7 +38,8 @@ lappend table \
     [list count_one_below logic_amplitude.params [lindex $first_pass_amplitude 3] 136 {} 4 0 176] \
     [list count_two_above logic_amplitude.params [lindex $first_pass_amplitude 3] 133 {} 15 1 564] \
     [list count_two_below logic_amplitude.params [lindex $first_pass_amplitude 3] 137 {} 15 1 564] \
-    [list reset_mid_search logic_amplitude.params [lindex $first_pass_amplitude 9] $target {+reset_code=5} 10 0 386]
+    [list reset_mid_search logic_amplitude.params [lindex $first_pass_amplitude 9] $target {+reset_code=5} 10 0 386] \
+    [list stopped_low_codes logic_stopped.params [lindex $first_pass_amplitude 6] $target {+still_codes=3} 7 0 281]
 
 if {[catch {
     set program [file join $folder logic_bench.vvp]

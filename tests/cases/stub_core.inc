@@ -1,13 +1,16 @@
-* stand-in for the core bench with a known boundary: pclk divides fin by 4 (held) or by 5 where
-* amp >= stub_amp_floor, freq <= fmax and code >= stub_least_code, with fmax as in the model over
-* the units less stub_derate of them when derated, and otherwise runs at
+* stand-in for the core bench with a known band: pclk divides fin by 4 (held) or by 5 where
+* amp >= stub_amp_floor, fmin <= freq <= fmax and code >= stub_least_code, with fmax and fmin as in
+* the model over the units less stub_derate of them when derated, and otherwise runs at
 * stub_fail_hz x (1 + stub_fail_slope x code), or stands at stub_still_level x vdd where that rate
-* is 0; the deck gives vdd and the stub_ parameters
+* is 0 or the code is below stub_still_codes; the deck gives vdd and the stub_ parameters
 .param code=7 freq=2.7e9 amp=0.2 held=1 derated=0
-.param stub_x = {ln((12 + code)*(1 - derated*stub_derate)/(12 + stub_code_fit))}
-.param stub_fmax = {stub_fmax_fit*exp(stub_alpha*stub_x + stub_gamma*stub_x*stub_x)*pwr(amp/0.2, stub_beta)}
-.param stub_divides = {amp >= stub_amp_floor && freq <= stub_fmax && code >= stub_least_code ? 1 : 0}
-.param stub_rate = {stub_divides ? freq/(5 - held) : stub_fail_hz*(1 + stub_fail_slope*code)}
+.param stub_units = {(12 + code)*(1 - derated*stub_derate)}
+.param stub_x = {ln(stub_units/(12 + stub_code_fit))}
+.param stub_knee = {stub_units > stub_knee_floor ? 1 - pwr(stub_knee_floor/stub_units, stub_knee_power) : 0}
+.param stub_fmax = {stub_fmax_fit*exp(stub_alpha*stub_x + stub_gamma*stub_x*stub_x)*pwr(amp/0.2, stub_beta)*stub_knee}
+.param stub_fmin = {stub_fmin_fit*pwr(stub_fmin_units/stub_units, stub_fmin_power)}
+.param stub_divides = {amp >= stub_amp_floor && freq <= stub_fmax && freq >= stub_fmin && code >= stub_least_code ? 1 : 0}
+.param stub_rate = {stub_divides ? freq/(5 - held) : (code < stub_still_codes ? 0 : stub_fail_hz*(1 + stub_fail_slope*code))}
 
 vdd vdd 0 {vdd}
 vs src 0 sin(0 {amp} {freq})
