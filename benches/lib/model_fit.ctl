@@ -132,7 +132,7 @@ if low_found eq 1
 
     * lowest frequency at knee_code, from the passing point down
     set pass_end = $boundary
-    let low_guess = 0.5*$boundary
+    let low_guess = 0.2*$boundary
     set fail_end = "$&low_guess"
     set pass_move = 1.2
     set fail_move = 0.5
@@ -154,7 +154,7 @@ if low_found eq 1
   * lowest frequency at code_mid released, by 4 and by 5
   alterparam code = $code_mid
   let low_pass = 0.6*$mid_hz
-  let low_fail = 0.2*$mid_hz
+  let low_fail = 0.05*$mid_hz
   set pass_end = "$&low_pass"
   set fail_end = "$&low_fail"
   set pass_move = 1.2

@@ -19,7 +19,7 @@ proc edge_control {prefix code derated both pass_end fail_end pass_move fail_mov
     global root
     set lines [list "alterparam derated = $derated" "alterparam amp = 0.2" "alterparam code = $code" "set knob = freq" \
         "set pass_end = $pass_end" "set fail_end = $fail_end" "set pass_move = $pass_move" "set fail_move = $fail_move" \
-        "set resolution = $resolution" "set both = $both" "set run_limit = 20"]
+        "set resolution = $resolution" "set both = $both" "set run_limit = 24"]
     lappend lines {*}[deck::expand [file join $root benches lib edge_search.ctl]]
     lappend lines "if \$found" "  echo \"${prefix}_hz = \$boundary\"" "  echo \"${prefix}_fail_hz = \$fail_at\"" "else" \
         "  echo \"no closed bracket for $prefix\"" "end"
@@ -75,7 +75,7 @@ if {[catch {
         }
         lappend control {*}[edge_control agreement_$agreement_code $agreement_code 1 0 $pass_end $fail_end 0.95 1.05 1.005]
     }
-    lappend control {*}[edge_control window_low $code 0 1 [expr {0.6*$check_hz}] [expr {0.2*$check_hz}] 1.2 0.5 1.015]
+    lappend control {*}[edge_control window_low $code 0 1 [expr {0.6*$check_hz}] [expr {0.05*$check_hz}] 1.2 0.5 1.015]
     set log [simulate agreement "model_fmax transistors at codes $agreement held and derated, and the window at code $code" $control]
     set held_transistors {}
     foreach agreement_code $agreement {
