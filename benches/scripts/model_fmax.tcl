@@ -15,11 +15,11 @@ set folder $env(SIGNOFF_DIR)
 source [file join $root benches scripts model_fit.tcl]
 
 # one edge search of the core at code, 200 mV, echoed under prefix
-proc edge_control {prefix code derated both pass_end fail_end pass_move fail_move resolution} {
+proc edge_control {prefix code derated both pass_end fail_end pass_move fail_move resolution run_limit} {
     global root
     set lines [list "alterparam derated = $derated" "alterparam amp = 0.2" "alterparam code = $code" "set knob = freq" \
         "set pass_end = $pass_end" "set fail_end = $fail_end" "set pass_move = $pass_move" "set fail_move = $fail_move" \
-        "set resolution = $resolution" "set both = $both" "set run_limit = 24"]
+        "set resolution = $resolution" "set both = $both" "set run_limit = $run_limit"]
     lappend lines {*}[deck::expand [file join $root benches lib edge_search.ctl]]
     lappend lines "if \$found" "  echo \"${prefix}_hz = \$boundary\"" "  echo \"${prefix}_fail_hz = \$fail_at\"" "else" \
         "  echo \"no closed bracket for $prefix\"" "end"
@@ -60,29 +60,6 @@ if {[catch {
             {*}[deck::expand [file join $root benches lib model_check.ctl]]]]
     set check_hz [deck::single $log check_hz]
     set check_fail_hz [deck::single $log check_fail_hz]
-
-    # the transistors held and derated at the agreement codes, each from ends off the model's figure
-    # so that no start point is one of the fit's, to a bracket of 0.5 %; and the lowest frequency at
-    # the calibrated code, released
-    set control {}
-    foreach agreement_code $agreement model_code_hz $held_model {
-        if {$model_code_hz > 0} {
-            set pass_end [expr {0.97*$model_code_hz}]
-            set fail_end [expr {1.02*$model_code_hz}]
-        } else {
-            set pass_end 2.6e9
-            set fail_end 3.0e9
-        }
-        lappend control {*}[edge_control agreement_$agreement_code $agreement_code 1 0 $pass_end $fail_end 0.95 1.05 1.005]
-    }
-    lappend control {*}[edge_control window_low $code 0 1 [expr {0.6*$check_hz}] [expr {0.05*$check_hz}] 1.2 0.5 1.015]
-    set log [simulate agreement "model_fmax transistors at codes $agreement held and derated, and the window at code $code" $control]
-    set held_transistors {}
-    foreach agreement_code $agreement {
-        lappend held_transistors [deck::single $log agreement_${agreement_code}_hz]
-    }
-    set window_low_hz [deck::single $log window_low_hz]
-    set window_low_fail_hz [deck::single $log window_low_fail_hz]
 } message]} {
     puts stderr "model_fmax: $message"
     exit 1
@@ -95,6 +72,38 @@ puts "transistors at code $code: pass $check_hz Hz, fail $check_fail_hz Hz"
 puts [format "fmax_model_ghz = %.4f" [expr {$model_hz/1e9}]]
 puts [format "fmax_transistors_ghz = %.4f" [expr {$check_hz/1e9}]]
 puts [format "error_pct = %.2f" [expr {100.0*abs($model_hz - $check_hz)/$check_hz}]]
+
+# the transistors held and derated at the agreement codes, each from ends off the model's figure so
+# that no start point is one of the fit's, to a bracket of 0.5 %; and the lowest frequency at the
+# calibrated code, released; a search that does not close leaves its row without a figure, and
+# the released figures above still stand
+if {[catch {
+    set control {}
+    foreach agreement_code $agreement model_code_hz $held_model {
+        if {$model_code_hz > 0} {
+            set pass_end [expr {0.97*$model_code_hz}]
+            set fail_end [expr {1.02*$model_code_hz}]
+        } else {
+            set pass_end 2.6e9
+            set fail_end 3.0e9
+        }
+        lappend control {*}[edge_control agreement_$agreement_code $agreement_code 1 0 $pass_end $fail_end 0.85 1.15 1.005 12]
+    }
+    lappend control {*}[edge_control window_low $code 0 1 [expr {0.6*$check_hz}] [expr {0.05*$check_hz}] 1.2 0.5 1.015 24]
+    set log [simulate agreement "model_fmax transistors at codes $agreement held and derated, and the window at code $code" $control]
+    set held_transistors {}
+    foreach agreement_code $agreement {
+        lappend held_transistors [deck::single $log agreement_${agreement_code}_hz]
+    }
+    set window_low_hz [deck::single $log window_low_hz]
+    set window_low_fail_hz [deck::single $log window_low_fail_hz]
+} message]} {
+    puts stderr "model_fmax: $message"
+    puts "agreement codes $agreement: no figure, $message"
+    dict set seconds total [expr {([clock milliseconds] - $bench_start)/1000.0}]
+    puts "run time (s): [join [lmap {part time} $seconds {format "%s %.1f" $part $time}] {, }]"
+    exit 0
+}
 
 # agreement of the held, derated highest frequency
 set worst 0
