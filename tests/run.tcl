@@ -733,6 +733,16 @@ set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
 expect "fit: a derate of a quarter" {$status == 0 && abs([dict get $fit derate] - 0.25) < 0.02} "(got '$fit')"
 set status [catch {exec vvp -n [file join $work model_fmax.vvp] +model_params=[file join $folder terdiv_model.params] +code=6} report]
 expect "fit: the model reads a fitted derate" {$status == 0} "($report)"
+stub_setup fit_faster_held {stub_derate -0.02}
+set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
+expect "fit: a held point faster than the released one fails" {$status != 0} "(got '$fit')"
+set status [catch {fit_model [file join $folder terdiv_model.params] 0 1} fit]
+expect "fit: released alone where the held fit fails, with its reason" \
+    {$status == 0 && [dict get $fit held_error] ne "" && [dict get $fit floor] == 0 &&
+     [close_to [dict with fit {smooth_hz $alpha $gamma $code_mid $mid_hz [expr {12 + $code_high}]}] [dict get $fit high_hz] 0.001]} "(got '$fit')"
+stub_setup fit_released_only_sound $knee_stub
+set status [catch {fit_model [file join $folder terdiv_model.params] 0 1} fit]
+expect "fit: no held error where the held fit is solved" {$status == 0 && [dict get $fit held_error] eq ""} "(got '$fit')"
 stub_setup fit_dead_low {stub_least_code 4}
 set status [catch {fit_model [file join $folder terdiv_model.params]} fit]
 expect "fit: low codes that divide nothing give a low fit code above the high one" \

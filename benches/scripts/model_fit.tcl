@@ -272,7 +272,11 @@ proc lowest_passing {log} {
 # calibrated code by the bench rule, the fit runs and the parameter file; returns a dict; with
 # failing 1 the failing rate of every code below the lowest passing one is measured too, which the
 # calibration logic meets, and otherwise the file has no failing table and is read +dividing_only
-proc fit_model {parameters {failing 1}} {
+# with released_only 1, a held, derated part of the fit that cannot be solved (a DAC that is no longer
+# monotonic in code, for one) leaves the released law alone in the file, with no knee and the tail
+# mirror's own derate of one unit in six, and its reason under held_error; a bench that compares only
+# released figures then still has them, and every held figure must stay unmeasured
+proc fit_model {parameters {failing 1} {released_only 0}} {
     global env root base_units knee_power
 
     set log [simulate calibration "calibration by the bench rule" [deck::expand [file join $root benches lib calibrate.ctl]]]
@@ -337,24 +341,42 @@ proc fit_model {parameters {failing 1}} {
         }
     }
 
-    set fit [fit_through $code_low $code_mid $code_high $low_hz $mid_hz $high_hz $amp_freq_hz $amp_v \
-        $derated_hz $knee_code $knee_hz]
-    dict set fit code_mid $code_mid
-    dict with fit {}
-
-    # the decision must lie inside the fit
-    set fit_units [list [expr {$base_units + $code_low}] [expr {$base_units + $code_mid}] [expr {$base_units + $code_high}] \
-        [expr {($base_units + $code_high)*(1 - $derate)}] $knee_units]
-    set lowest_units [tcl::mathfunc::min {*}$fit_units]
-    set decision [check_decision $fit $fit_units]
-
-    # lowest frequency through the knee code and code_mid, or flat at code_mid's where the knee code
-    # divides nothing near 2.7 GHz
     set mid_units [expr {$base_units + $code_mid}]
-    if {$knee_low_hz ne ""} {
-        set fmin_power [fit_low_edge $knee_units $knee_low_hz $mid_units $mid_low_hz]
-    } else {
+    set held_error ""
+    if {[catch {
+        set fit [fit_through $code_low $code_mid $code_high $low_hz $mid_hz $high_hz $amp_freq_hz $amp_v \
+            $derated_hz $knee_code $knee_hz]
+        dict set fit code_mid $code_mid
+        dict with fit {}
+
+        # the decision must lie inside the fit
+        set fit_units [list [expr {$base_units + $code_low}] [expr {$base_units + $code_mid}] \
+            [expr {$base_units + $code_high}] [expr {($base_units + $code_high)*(1 - $derate)}] $knee_units]
+        set lowest_units [tcl::mathfunc::min {*}$fit_units]
+        set decision [check_decision $fit $fit_units]
+
+        # lowest frequency through the knee code and code_mid, or flat at code_mid's where the knee code
+        # divides nothing near 2.7 GHz
+        if {$knee_low_hz ne ""} {
+            set fmin_power [fit_low_edge $knee_units $knee_low_hz $mid_units $mid_low_hz]
+        } else {
+            set fmin_power 0
+        }
+    } message options]} {
+        if {!$released_only} {
+            return -options $options $message
+        }
+        set held_error $message
+        set fit [fit_solve $code_low $code_mid $code_high $low_hz $mid_hz $high_hz $amp_freq_hz $amp_v]
+        dict with fit {}
+        set mid_smooth $mid_hz
+        set floor 0.0
+        set derate [expr {1.0/6}]
+        set knee_units [expr {($base_units + $knee_code)*(1 - $derate)}]
+        set lowest_units [expr {$base_units + min($code_low, $code_mid, $code_high)}]
+        set decision -1
         set fmin_power 0
+        set knee_note "$knee_note\n# held fit not solved, so no knee and the mirror's derate: $message"
     }
 
     set channel [open $parameters w]
@@ -393,5 +415,6 @@ proc fit_model {parameters {failing 1}} {
         knee_code $knee_code low_hz $low_hz mid_hz $mid_hz high_hz $high_hz high_fail_hz $high_fail_hz amp_v $amp_v \
         alpha $alpha gamma $gamma beta $beta mid_smooth $mid_smooth derated_hz $derated_hz derate $derate \
         knee_hz $knee_hz knee_low_hz $knee_low_hz floor $floor knee_units $knee_units mid_low_hz $mid_low_hz \
-        fmin_power $fmin_power decision $decision lowest_units $lowest_units fail_codes $fail_codes table $table]
+        fmin_power $fmin_power decision $decision lowest_units $lowest_units fail_codes $fail_codes table $table \
+        held_error $held_error]
 }

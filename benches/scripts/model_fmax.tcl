@@ -39,7 +39,7 @@ proc model_edges {program parameters code held} {
 set bench_start [clock milliseconds]
 if {[catch {
     set parameters [file join $folder terdiv_model.params]
-    set fit [fit_model $parameters 0]
+    set fit [fit_model $parameters 0 1]
     dict with fit {}
 
     # the model at the calibrated code, released, and at the agreement codes, held and derated
@@ -72,6 +72,13 @@ puts "transistors at code $code: pass $check_hz Hz, fail $check_fail_hz Hz"
 puts [format "fmax_model_ghz = %.4f" [expr {$model_hz/1e9}]]
 puts [format "fmax_transistors_ghz = %.4f" [expr {$check_hz/1e9}]]
 puts [format "error_pct = %.2f" [expr {100.0*abs($model_hz - $check_hz)/$check_hz}]]
+
+if {$held_error ne ""} {
+    puts "agreement codes $agreement: no figure, since the held, derated fit was not solved: $held_error"
+    dict set seconds total [expr {([clock milliseconds] - $bench_start)/1000.0}]
+    puts "run time (s): [join [lmap {part time} $seconds {format "%s %.1f" $part $time}] {, }]"
+    exit 0
+}
 
 # the transistors held and derated at the agreement codes, each from ends off the model's figure so
 # that no start point is one of the fit's, to a bracket of 0.5 %; and the lowest frequency at the
