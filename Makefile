@@ -43,9 +43,10 @@ window:
 mismatch100:
 	signoff sim $(CONFIG) mismatch --corner ss_hot --samples 100 -j 8 --out build/mismatch100
 
-# layout, one Magic script per drawn cell, the core's parts before the core
-LAYOUT_CELLS := terdiv_latch terdiv_latch_nor terdiv_input terdiv_mc_shift terdiv_core terdiv_dac terdiv_cml2cmos
-DRAWN_CELLS := terdiv_core terdiv_dac terdiv_cml2cmos
+# layout, one Magic script per drawn cell, the core's parts before the core; the counter's
+# script draws its gate cells before placing them
+LAYOUT_CELLS := terdiv_latch terdiv_latch_nor terdiv_input terdiv_mc_shift terdiv_core terdiv_dac terdiv_cml2cmos terdiv_counter
+DRAWN_CELLS := terdiv_core terdiv_dac terdiv_cml2cmos terdiv_counter
 MERGED_CELLS := terdiv_core terdiv_dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:

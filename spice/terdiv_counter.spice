@@ -94,16 +94,4 @@ xholdb vdd vss hold4 holdb terdiv_inv
 xmcb vdd vss nonzero holdb mcb terdiv_nand2
 xmcn mc mcb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ about 50 fF of shifter gates and wire in the core
 xmcp mc mcb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2:1 for equal edges
-
-cwire_pclk pclk vss 10f $ wire estimate
-cwire_mc mc vss 5f $ wire estimate
-cwire_load load vss 2f $ wire estimate
-cwire_loadb loadb vss 2f $ wire estimate
-cwire_qb1 qb1 vss 1f $ wire estimate
-cwire_qb2 qb2 vss 1f $ wire estimate
-cwire_qb3 qb3 vss 1f $ wire estimate
-cwire_qb4 qb4 vss 1f $ wire estimate
-cwire_qb5 qb5 vss 1f $ wire estimate
-cwire_qb6 qb6 vss 1f $ wire estimate
-
 .ends terdiv_counter
