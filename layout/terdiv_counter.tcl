@@ -15,6 +15,19 @@ array set gates {
       {a {y vss 0.65} {y vdd 1.3}}
     }
   }
+  terdiv_inv_wide {
+    ports {a y}
+    columns {
+      {a {y vss 1.3} {y vdd 2.6}}
+    }
+  }
+  terdiv_nand2_wide {
+    ports {a b y}
+    columns {
+      {a {y mid 2} {y vdd 2}}
+      {b {mid vss 2} {vdd y 2}}
+    }
+  }
   terdiv_nand2 {
     ports {a b y}
     columns {
@@ -57,10 +70,10 @@ array set gates {
   terdiv_aoi22 {
     ports {a1 a2 b1 b2 y}
     columns {
-      {a1 {y mida 1} {top vdd 2}}
-      {a2 {mida vss 1} {vdd top 2}}
-      {b2 {vss midb 1} {top y 2}}
-      {b1 {midb y 1} {y top 2}}
+      {a1 {y mida 1.5} {top vdd 2}}
+      {a2 {mida vss 1.5} {vdd top 2}}
+      {b2 {vss midb 1.5} {top y 2}}
+      {b1 {midb y 1.5} {y top 2}}
     }
   }
   terdiv_tspc_dff {
@@ -68,9 +81,9 @@ array set gates {
     columns {
       {d {x vss 0.65} {vdd hold 1.5}}
       {clk {vss foot 1} {hold x 1.5}}
-      {x {foot y 1} {}}
-      {clk {qb tap 1} {y vdd 1}}
-      {y {tap vss 1} {vdd qb 1.3}}
+      {x {foot y 1.5} {}}
+      {clk {qb tap 1.5} {y vdd 1}}
+      {y {tap vss 1.5} {vdd qb 2.6}}
     }
   }
   terdiv_tspc_toggle {
@@ -112,16 +125,16 @@ array set flats {
       {countb0 {d1n3 d1n4 1.3} {decb1 d1p 2}}
       {any23 {d1n4 vss 1.3} {d1p decb1 2}}
       {count2 {decb2 d2n1 1} {vdd d2p 2.6}}
-      {count0 {d2n1 vss 1} {d2p3 vdd 2.6}}
-      {count1 {vss d2n1 1} {d2p d2p3 2.6}}
-      {countb2 {decb2 d2n4 1.5} {decb2 d2p 2}}
-      {countb1 {d2n4 d2n5 1.5} {d2p decb2 2}}
-      {countb0 {d2n5 d2n6 1.5} {decb2 d2p 2}}
-      {count3 {d2n6 vss 1.5} {d2p decb2 2}}
+      {count0 {d2n1 vss 1} {d2p3 vdd 4}}
+      {count1 {vss d2n1 1} {d2p d2p3 4}}
+      {countb2 {decb2 d2n4 1.5} {decb2 d2p 3}}
+      {countb1 {d2n4 d2n5 1.5} {d2p decb2 3}}
+      {countb0 {d2n5 d2n6 1.5} {decb2 d2p 3}}
+      {count3 {d2n6 vss 1.5} {d2p decb2 3}}
       {count3 {decb3 d3n 1} {decb3 vdd 1.3}}
-      {count0 {d3n vss 1} {vdd d3p1 2.6}}
-      {count1 {vss d3n 1} {d3p1 d3p2 2.6}}
-      {count2 {d3n vss 1} {d3p2 decb3 2.6}}
+      {count0 {d3n vss 1} {vdd d3p1 4}}
+      {count1 {vss d3n 1} {d3p1 d3p2 4}}
+      {count2 {d3n vss 1} {d3p2 decb3 4}}
     }
   }
   driver {
@@ -289,8 +302,8 @@ foreach band {L M U} {
   set most($band) 1
   foreach key [array names plan *,count,$band] { set most($band) [expr {max($most($band), $plan($key))}] }
 }
-set nmax 1.5
-set pmax 2.6
+set nmax 2.0
+set pmax 4.0
 set ylow 0.9
 set ntop [expr {max(0.85 + $nmax, $ylow + $track_pitch * ($most(L) - 1) + 0.16)}]
 set pbottom [expr {$ntop + max(0.84, 0.64 + $track_pitch * ($most(M) - 1))}]
@@ -428,8 +441,8 @@ foreach name [lsort [array names gates]] {
 }
 
 # the row from the left: the slow ripple stages and outputs, the static part of the 63 decode,
-# the decrement, then the swallow flip-flops about stage 1 with their next-state gates and the
-# mc path beside them
+# the decrement and the next-state gates, then the swallow flip-flops about stage 1 with the mc
+# path beside them
 set row {
   xstage6 terdiv_static_toggle {clk qb5 q q6 qb qb6}
   xfout terdiv_inv {a qb6 y fout}
@@ -445,16 +458,18 @@ set row {
   xselb1 terdiv_inv {a sel1 y selb1}
   xselb2 terdiv_inv {a sel2 y selb2}
   xselb3 terdiv_inv {a sel3 y selb3}
-  xcountinv0 terdiv_inv {a countb0 y count0}
-  xcountinv1 terdiv_inv {a countb1 y count1}
-  xcountinv2 terdiv_inv {a countb2 y count2}
-  xcountinv3 terdiv_inv {a countb3 y count3}
+  xcountinv0 terdiv_inv_wide {a countb0 y count0}
+  xcountinv1 terdiv_inv_wide {a countb1 y count1}
+  xcountinv2 terdiv_inv_wide {a countb2 y count2}
+  xcountinv3 terdiv_inv_wide {a countb3 y count3}
   xany23 terdiv_nand2 {a countb2 b countb3 y any23}
   xany123 terdiv_nand3 {a countb1 b countb2 c countb3 y any123}
   xdec0 terdiv_nand2 {a countb0 b any123 y decb0}
   decode flat {}
   xnext0 terdiv_aoi22 {a1 load a2 selb0 b1 loadb b2 decb0 y next0}
   xnext1 terdiv_aoi22 {a1 load a2 selb1 b1 loadb b2 decb1 y next1}
+  xnext2 terdiv_aoi22 {a1 load a2 selb2 b1 loadb b2 decb2 y next2}
+  xnext3 terdiv_aoi22 {a1 load a2 selb3 b1 loadb b2 decb3 y next3}
   xcount0 terdiv_tspc_dff {d next0 clk pclk qb countb0}
   xcount1 terdiv_tspc_dff {d next1 clk pclk qb countb1}
   xstage1 terdiv_tspc_toggle {clk pclk q q1 qb qb1}
@@ -462,11 +477,9 @@ set row {
   xloadb terdiv_inv {a load y loadb}
   xcount2 terdiv_tspc_dff {d next2 clk pclk qb countb2}
   xcount3 terdiv_tspc_dff {d next3 clk pclk qb countb3}
-  xnext2 terdiv_aoi22 {a1 load a2 selb2 b1 loadb b2 decb2 y next2}
-  xnext3 terdiv_aoi22 {a1 load a2 selb3 b1 loadb b2 decb3 y next3}
   xnonzero terdiv_nand4 {a countb0 b countb1 c countb2 d countb3 y nonzero}
   xholdb terdiv_inv {a hold4 y holdb}
-  xmcb terdiv_nand2 {a nonzero b holdb y mcb}
+  xmcb terdiv_nand2_wide {a nonzero b holdb y mcb}
   driver flat {mcb mcb mc mc}
 }
 
@@ -497,33 +510,44 @@ foreach net [array names edge] {
   lappend points($net) [list [expr {$edge($net) ? $width : 0.0}] edge]
 }
 
-# left-edge tracks on metal4 over the row, one per net, reached from each port place on metal3
+# metal4 tracks over the row, one per net, reached from each port place on metal3. The nets of
+# the decrement and mc paths come first, on a wider pitch next to the row, to keep their coupling low.
+set critical {pclk countb0 countb1 countb2 countb3 count0 count1 count2 count3 decb0 decb1 decb2 decb3
+  next0 next1 next2 next3 any23 any123 nonzero mcb mc load loadb qb1}
 set spans {}
 foreach net [array names points] {
   if {[llength $points($net)] < 2} continue
   set xs [lsort -real [lmap place $points($net) { lindex $place 0 }]]
-  lappend spans [list $net [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}]]
+  set rank [expr {$net in $critical ? 0 : 1}]
+  lappend spans [list $net [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] $rank]
 }
-set ends {}
-set ybase 1.0
-foreach span [lsort -real -index 1 $spans] {
-  lassign $span net x1 x2
-  set k 0
-  while {$k < [llength $ends] && [lindex $ends $k] + 0.4 > $x1} { incr k }
-  if {$k == [llength $ends]} { lappend ends $x2 } else { lset ends $k $x2 }
-  set level($net) [expr {$ybase + 0.9 * $k}]
-  set x1 [expr {max($x1, 0)}]
-  set x2 [expr {min($x2, $width)}]
-  rect metal4 $x1 [expr {$level($net) - 0.2}] $x2 [expr {$level($net) + 0.2}]
-  foreach place $points($net) {
-    lassign $place px py
-    if {$py eq "edge"} continue
-    wire metal3 0.5 $px $py $px $level($net)
-    via3 $px $level($net)
+set spans [lsort -real -index 1 $spans]
+set ytop 1.0
+foreach rank {0 1} pitch {1.5 0.9} {
+  set ends {}
+  set first $ytop
+  foreach span $spans {
+    lassign $span net x1 x2 r
+    if {$r != $rank} continue
+    set k 0
+    while {$k < [llength $ends] && [lindex $ends $k] + 0.4 > $x1} { incr k }
+    if {$k == [llength $ends]} { lappend ends $x2 } else { lset ends $k $x2 }
+    set level($net) [expr {$first + $pitch * $k}]
+    set x1 [expr {max($x1, 0)}]
+    set x2 [expr {min($x2, $width)}]
+    rect metal4 $x1 [expr {$level($net) - 0.2}] $x2 [expr {$level($net) + 0.2}]
+    foreach place $points($net) {
+      lassign $place px py
+      if {$py eq "edge"} continue
+      # a short drop is drawn as wide as its landings, which leaves no notch between them
+      wire metal3 [expr {abs($py - $level($net)) < 0.85 ? 0.5 : 0.3}] $px $py $px $level($net)
+      via3 $px $level($net)
+    }
   }
+  set ytop [expr {$first + $pitch * [llength $ends]}]
 }
-set top [expr {max($height + 0.15, $ybase + 0.9 * [llength $ends])}]
-puts "counter: [llength $ends] metal4 tracks, outline $width x $top"
+set top [expr {max($height + 0.15, $ytop)}]
+puts "counter: outline [format %.2f $width] x [format %.2f $top]"
 
 # port labels
 foreach net [array names edge] {

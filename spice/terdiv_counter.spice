@@ -30,10 +30,10 @@ xcount0 vdd vss next0 pclk countb0 terdiv_tspc_dff
 xcount1 vdd vss next1 pclk countb1 terdiv_tspc_dff
 xcount2 vdd vss next2 pclk countb2 terdiv_tspc_dff
 xcount3 vdd vss next3 pclk countb3 terdiv_tspc_dff
-xcountinv0 vdd vss countb0 count0 terdiv_inv
-xcountinv1 vdd vss countb1 count1 terdiv_inv
-xcountinv2 vdd vss countb2 count2 terdiv_inv
-xcountinv3 vdd vss countb3 count3 terdiv_inv
+xcountinv0 vdd vss countb0 count0 terdiv_inv_wide
+xcountinv1 vdd vss countb1 count1 terdiv_inv_wide
+xcountinv2 vdd vss countb2 count2 terdiv_inv_wide
+xcountinv3 vdd vss countb3 count3 terdiv_inv_wide
 
 * decrement, holding at zero
 xany23 vdd vss countb2 countb3 any23 terdiv_nand2
@@ -61,12 +61,12 @@ xd2n5 d2n4 countb1 d2n5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.4
 xd2n6 d2n5 countb0 d2n6 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series
 xd2n7 d2n6 count3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series
 xd2p1 d2p count2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ series with the lower group
-xd2p2 d2p3 count0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ three in series
-xd2p3 d2p count1 d2p3 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ three in series
-xd2p4 decb2 countb2 d2p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
-xd2p5 decb2 countb1 d2p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
-xd2p6 decb2 countb0 d2p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
-xd2p7 decb2 count3 d2p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+xd2p2 d2p3 count0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series, widened because they carry decb2 up on the step from 13 to 12, the decrement's slowest
+xd2p3 d2p count1 d2p3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series, widened because they carry decb2 up on the step from 13 to 12, the decrement's slowest
+xd2p4 decb2 countb2 d2p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, widened with xd2p2 and xd2p3
+xd2p5 decb2 countb1 d2p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, widened with xd2p2 and xd2p3
+xd2p6 decb2 countb0 d2p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, widened with xd2p2 and xd2p3
+xd2p7 decb2 count3 d2p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, widened with xd2p2 and xd2p3
 
 * decb3 = not (count3 (count0 + count1 + count2))
 xd3n1 decb3 count3 d3n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
@@ -74,9 +74,9 @@ xd3n2 d3n count0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xd3n3 d3n count1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
 xd3n4 d3n count2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
 xd3p1 decb3 count3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ parallel with the stack
-xd3p2 d3p1 count0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ three in series
-xd3p3 d3p2 count1 d3p1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ three in series
-xd3p4 decb3 count2 d3p2 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ three in series
+xd3p2 d3p1 count0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series, widened because they carry decb3 up on the step from 9 to 8
+xd3p3 d3p2 count1 d3p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series, widened because they carry decb3 up on the step from 9 to 8
+xd3p4 decb3 count2 d3p2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series, widened because they carry decb3 up on the step from 9 to 8
 
 * load select
 xselb0 vdd vss sel0 selb0 terdiv_inv
@@ -91,7 +91,7 @@ xnext3 vdd vss load selb3 loadb decb3 next3 terdiv_aoi22
 * modulus control
 xnonzero vdd vss countb0 countb1 countb2 countb3 nonzero terdiv_nand4
 xholdb vdd vss hold4 holdb terdiv_inv
-xmcb vdd vss nonzero holdb mcb terdiv_nand2
+xmcb vdd vss nonzero holdb mcb terdiv_nand2_wide
 xmcn mc mcb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ about 50 fF of shifter gates and wire in the core
 xmcp mc mcb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2:1 for equal edges
 .ends terdiv_counter

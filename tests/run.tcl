@@ -559,5 +559,68 @@ stub_setup fit_none [stub_lowest 16]
 catch {fit_model [file join $folder terdiv_model.params]} fit options
 expect "fit: no passing code is reported as such" {[lrange [dict get $options -errorcode] 0 1] eq {TERDIV NO_PASSING_CODE}} "(got '$fit')"
 
+# counter frames: pclk, fout every 64 pclk periods and mc high for some of them, as pulse trains
+proc counter_trains {t_period count mc_periods rise_delay fall_delay {dropped -1}} {
+    set edge 20e-12
+    set pclk [list 0 0]
+    set fout [list 0 0]
+    set mc [list 0 0]
+    for {set k 0} {$k < $count * 64} {incr k} {
+        set t [expr {(5 + $k)*$t_period}]
+        if {$k != $dropped} {
+            lappend pclk $t 0 [expr {$t + $edge}] 1.8 [expr {$t + $t_period/2}] 1.8 [expr {$t + $t_period/2 + $edge}] 0
+        }
+        set place [expr {$k % 64}]
+        if {$place == 0} {
+            set t_fout [expr {$t + 100e-12}]
+            lappend fout $t_fout 0 [expr {$t_fout + $edge}] 1.8 [expr {$t_fout + 32*$t_period}] 1.8 [expr {$t_fout + 32*$t_period + $edge}] 0
+        }
+        if {$place == 10 && $mc_periods > 0} {
+            set t_rise [expr {$t + $rise_delay}]
+            set t_fall [expr {$t + $mc_periods*$t_period + $fall_delay}]
+            lappend mc $t_rise 0 [expr {$t_rise + $edge}] 1.8 $t_fall 1.8 [expr {$t_fall + $edge}] 0
+        }
+    }
+    return [list $pclk $fout $mc [expr {(5 + $count*64 + 2)*$t_period}]]
+}
+
+proc counter_case {name select trains} {
+    global root work
+    lassign $trains pclk fout mc t_stop
+    set lines [list "* counter frames $name" "vdd vdd 0 1.8"]
+    foreach node {pclk fout mc} points [list $pclk $fout $mc] {
+        lappend lines "v$node $node 0 pwl([join $points { }])" "r$node $node 0 1k"
+    }
+    lappend lines .control "tran 5p $t_stop 0 5p" "set t_period = 1.25e-9" "set skip = 1" "set frames = 2" "set select = $select"
+    lappend lines ".include [file join $root benches lib counter_frames.ctl]"
+    lappend lines {echo "test_good = $&frames_good"} {echo "test_rise = $&mc_rise"} {echo "test_fall = $&mc_fall"} {echo "test_delay = $&mc_delay"} .endc .end
+    set deck [file join $work counter_$name.sp]
+    deck::write $deck $lines
+    set log [deck::run $deck [file join $work counter_$name.log] {t_edge t_mc frame_start frame_end}]
+    return [list [deck::values $log test_good] [deck::values $log test_rise] [deck::values $log test_fall] [deck::values $log test_delay]]
+}
+
+set t_period 1.25e-9
+foreach {name select count mc_periods rise fall dropped good} {
+    select_15 15 4 15 300e-12 200e-12 -1 1
+    fall_slower 15 4 15 200e-12 350e-12 -1 1
+    select_0 0 4 0 0 0 -1 1
+    one_more_than_select 15 4 16 300e-12 200e-12 -1 0
+    one_less_than_select 15 4 14 300e-12 200e-12 -1 0
+    pclk_edge_missing 15 4 15 300e-12 200e-12 150 0
+    fout_edge_missing 15 3 15 300e-12 200e-12 -1 0
+} {
+    lassign [counter_case $name $select [counter_trains $t_period $count $mc_periods $rise $fall $dropped]] got_good got_rise got_fall got_delay
+    expect "counter frames $name" {$got_good eq $good} "(got '$got_good', expected $good)"
+    if {$good && $mc_periods > 0} {
+        set worst [expr {max($rise, $fall)}]
+        expect "counter frames $name: delays" {abs($got_rise - $rise) < 2e-12 && abs($got_fall - $fall) < 2e-12 && abs($got_delay - $worst) < 2e-12} \
+            "(got rise '$got_rise', fall '$got_fall', worst '$got_delay')"
+    }
+    if {$good && $mc_periods == 0} {
+        expect "counter frames $name: no mc edge" {$got_rise == -1 && $got_fall == -1} "(got '$got_rise' '$got_fall')"
+    }
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
