@@ -24,8 +24,8 @@ array set gates {
   terdiv_nand2_wide {
     ports {a b y}
     columns {
-      {a {y mid 2} {y vdd 2}}
-      {b {mid vss 2} {vdd y 2}}
+      {a {y mid 2} {y vdd 3}}
+      {b {mid vss 2} {vdd y 3}}
     }
   }
   terdiv_nand2 {
@@ -46,10 +46,10 @@ array set gates {
   terdiv_nand4 {
     ports {a b c d y}
     columns {
-      {a {y mid1 1.5} {y vdd 1}}
-      {b {mid1 mid2 1.5} {vdd y 1}}
-      {c {mid2 mid3 1.5} {y vdd 1}}
-      {d {mid3 vss 1.5} {vdd y 1}}
+      {a {y mid1 2} {y vdd 1}}
+      {b {mid1 mid2 2} {vdd y 1}}
+      {c {mid2 mid3 2} {y vdd 1}}
+      {d {mid3 vss 2} {vdd y 1}}
     }
   }
   terdiv_nor2 {
@@ -82,8 +82,8 @@ array set gates {
       {d {x vss 0.65} {vdd hold 1.5}}
       {clk {vss foot 1} {hold x 1.5}}
       {x {foot y 1.5} {}}
-      {clk {qb tap 1.5} {y vdd 1}}
-      {y {tap vss 1.5} {vdd qb 2.6}}
+      {clk {qb tap 2} {y vdd 1}}
+      {y {tap vss 2} {vdd qb 3.5}}
     }
   }
   terdiv_tspc_toggle {
@@ -513,7 +513,7 @@ foreach net [array names edge] {
 # metal4 tracks over the row, one per net, reached from each port place on metal3. The nets of
 # the decrement and mc paths come first, on a wider pitch next to the row, to keep their coupling low.
 set critical {pclk countb0 countb1 countb2 countb3 count0 count1 count2 count3 decb0 decb1 decb2 decb3
-  next0 next1 next2 next3 any23 any123 nonzero mcb mc load loadb qb1}
+  next0 next1 next2 next3 any23 any123 nonzero mcb mc}
 set spans {}
 foreach net [array names points] {
   if {[llength $points($net)] < 2} continue
