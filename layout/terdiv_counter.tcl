@@ -59,6 +59,13 @@ array set gates {
       {b {vss y 0.65} {mid y 2}}
     }
   }
+  terdiv_nor2_wide {
+    ports {a b y}
+    columns {
+      {a {y vss 1.3} {vdd mid 4}}
+      {b {vss y 1.3} {mid y 4}}
+    }
+  }
   terdiv_nor3 {
     ports {a b c y}
     columns {
@@ -441,8 +448,8 @@ foreach name [lsort [array names gates]] {
 }
 
 # the row from the left: the slow ripple stages and outputs, the static part of the 63 decode,
-# the decrement and the next-state gates, then the swallow flip-flops about stage 1 with the mc
-# path beside them
+# the decrement, load and the next-state gates, then the swallow flip-flops about stage 1 with
+# the mc path beside them
 set row {
   xstage6 terdiv_static_toggle {clk qb5 q q6 qb qb6}
   xfout terdiv_inv {a qb6 y fout}
@@ -466,6 +473,8 @@ set row {
   xany123 terdiv_nand3 {a countb1 b countb2 c countb3 y any123}
   xdec0 terdiv_nand2 {a countb0 b any123 y decb0}
   decode flat {}
+  xload terdiv_nor2_wide {a qb1 b upperb y load}
+  xloadb terdiv_inv_wide {a load y loadb}
   xnext0 terdiv_aoi22 {a1 load a2 selb0 b1 loadb b2 decb0 y next0}
   xnext1 terdiv_aoi22 {a1 load a2 selb1 b1 loadb b2 decb1 y next1}
   xnext2 terdiv_aoi22 {a1 load a2 selb2 b1 loadb b2 decb2 y next2}
@@ -473,8 +482,6 @@ set row {
   xcount0 terdiv_tspc_dff {d next0 clk pclk qb countb0}
   xcount1 terdiv_tspc_dff {d next1 clk pclk qb countb1}
   xstage1 terdiv_tspc_toggle {clk pclk q q1 qb qb1}
-  xload terdiv_nor2 {a qb1 b upperb y load}
-  xloadb terdiv_inv {a load y loadb}
   xcount2 terdiv_tspc_dff {d next2 clk pclk qb countb2}
   xcount3 terdiv_tspc_dff {d next3 clk pclk qb countb3}
   xnonzero terdiv_nand4 {a countb0 b countb1 c countb2 d countb3 y nonzero}
@@ -513,7 +520,7 @@ foreach net [array names edge] {
 # metal4 tracks over the row, one per net, reached from each port place on metal3. The nets of
 # the decrement and mc paths come first, on a wider pitch next to the row, to keep their coupling low.
 set critical {pclk countb0 countb1 countb2 countb3 count0 count1 count2 count3 decb0 decb1 decb2 decb3
-  next0 next1 next2 next3 any23 any123 nonzero mcb mc}
+  next0 next1 next2 next3 any23 any123 nonzero mcb mc load loadb qb1}
 set spans {}
 foreach net [array names points] {
   if {[llength $points($net)] < 2} continue

@@ -22,8 +22,8 @@ xfout vdd vss qb6 fout terdiv_inv
 xhigh234 vdd vss qb2 qb3 qb4 high234 terdiv_nor3
 xhigh56 vdd vss qb5 qb6 high56 terdiv_nor2
 xupper vdd vss high234 high56 upperb terdiv_nand2
-xload vdd vss qb1 upperb load terdiv_nor2
-xloadb vdd vss load loadb terdiv_inv
+xload vdd vss qb1 upperb load terdiv_nor2_wide
+xloadb vdd vss load loadb terdiv_inv_wide
 
 * swallow count, stored inverted
 xcount0 vdd vss next0 pclk countb0 terdiv_tspc_dff
