@@ -12,10 +12,10 @@ vclock clock_source 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/freq - edge} {1/freq})
 rclock clock_source cmp 50
 
 * output inverters of terdiv_cml2cmos, device for device
-xbuf1n mid cmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf1p mid cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbuf2n pclk mid 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xbuf2p pclk mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xbuf1n mid cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf1p mid cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xbuf2n pclk mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xbuf2p pclk mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 vhold hold4 0 0
 xdut vdd 0 pclk sel0 sel1 sel2 sel3 hold4 mc div32 fout terdiv_counter
