@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. Each finding is a concrete failing case worked through the plan, and the table keeps it with its fix and the test or run that covers it. A second reading of the plan and the specification gave two more cases, S1 and S2, and each was then checked by a short simulation. The first cut was then reviewed on its netlists and runs (C1 to C6), and the plan that changed after it (temperature tracking, layout of the core, the model) was reviewed again (D1 to D6). The design with every row met was reviewed again on a clean clone, with probe decks on the extracted core and mutations of the measurement code (E1 to E8), and the plan for drawing the DAC and converter and cutting power was read apart from it (G1 to G5).
+The plan was reviewed before any circuit existed. Each finding is a concrete failing case worked through the plan, and the table keeps it with its fix and the test or run that covers it. A second reading of the plan and the specification gave two more cases, S1 and S2, and each was then checked by a short simulation. The first cut was then reviewed on its netlists and runs (C1 to C6), and the plan that changed after it (temperature tracking, layout of the core, the model) was reviewed again (D1 to D6). The design with every row met was reviewed again on a clean clone, with probe decks on the extracted core and mutations of the measurement code (E1 to E8), and the plan for drawing the DAC and converter and cutting power was read apart from it (G1 to G5). The design with the core, DAC and converter drawn was run on a clean clone and probed again, code by code against the model and with the converter driven by the drawn core (H1 to H9), and the plan for the counter, the macro and the port was read apart from it (J1 to J5, of which J5 bears on the present design).
 
 .. list-table::
    :header-rows: 1
@@ -244,3 +244,66 @@ Plan for the drawn DAC and converter
      - E1 to E4 repair rows of the specification itself (calibration_cycles, calibration_divides and the divide rows), not work beyond it.
      - E1 to E4 come first, ahead of the power and layout work.
      - As E1 to E4.
+
+Divider with three blocks drawn
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - high
+     - At ff_cold the search decides below every fit point of the model. Held and derated at 200 mV the transistors divide code 4 up to 2.381 GHz against the model's 2.695 GHz, because the latch stops holding its state at low tail current.
+     - The fit adds held, derated searches at the code below the lowest passing one and at the high fit code, and the model has a knee, 1 - (floor / units)^20, whose floor is solved from the first of them. The fit stops where the decision lies below its lowest fit point.
+     - Row model_agreement_codes at every corner, and known-answer tests of the knee fit on synthetic points (four floors recovered, a floor above the lowest fit point refused) and of the decision check in both directions.
+   * - H2
+     - high
+     - model_agreement compares only the released highest frequency at the calibrated code, between two fit codes and on the fit's own search grid, so it cannot see the decision's error.
+     - Row model_agreement_codes: the held, derated highest frequency of the model against the transistors at the lowest passing code, the calibrated code and the highest code that is no fit code, each from a bracket of 0.5 % started off the model's figure, 5 % or less.
+     - Row model_agreement_codes at every corner, each code's error printed by the model_fmax bench.
+   * - H3
+     - medium
+     - The model had no low edge and divided 0.1 GHz at every code.
+     - A lowest divide frequency, a power of the units through the low edges at the knee code (held, derated) and the middle fit code (released). A code whose band is empty divides nothing.
+     - Known-answer tests of the low-edge law in both orders and of the model's bands. The model_fmax bench prints the frequency window at 200 mV at the calibrated code from the model and from the transistors, given in the datasheet.
+   * - H4
+     - medium
+     - calibration_code_agrees held at ff_cold by 0.17 % of the model's figure.
+     - Covered by the fit through the decision. The calibration bench prints the model's held, derated margin to 2.7 GHz at the lowest passing code and at the code below it.
+     - model_margin_passing_pct and model_margin_below_pct of the calibration bench at every corner, and row calibration_code_agrees.
+   * - H5
+     - low
+     - Below its low failing code the model ran at one failing rate while the core stood still there, and no case started the search with a stopped prescaler.
+     - A failing rate for each code below the lowest passing one, each from a 250 ns transient with the input applied, 0 where the output stands still over the 200 ns window.
+     - Known-answer tests of the table and its refusals. Logic bench case stopped_low_codes, which starts with the prescaler standing still at codes 0 to 2.
+   * - H6
+     - high
+     - Driven by the drawn core at ss_cold, held and derated at its lowest passing code, the drawn converter's pclk duty was 66.4 %, against its bench's 56.7 %.
+     - The converter's output mirrors are 1:2 with an lvt nmos mirror, and its first inverter has an lvt pfet, so its trip point follows the middle of cmp.
+     - Rows conv_duty_held and conv_duty_released of the divider's configuration at every corner, and their crossing rows at ff, 125 C, 1.62 V with low passives and at ss, -40 C, 1.98 V with high passives.
+   * - H7
+     - high
+     - The converter's bench drove it from a table of swings copied from one core run, stale and wrong at any crossing.
+     - The table is gone. benches/conv_duty.sp finds its own lowest passing code by the bench rule's bisection and drives the converter from the drawn core, held and derated there and released at the calibrated code, into the counters' five clock stages.
+     - The same rows, and rows conv_duty_pct, conv_duty_released_pct and conv_delay_ps of the converter's configuration on the same deck.
+   * - H8
+     - low
+     - The DAC's temperature ratio under mismatch was judged at tt alone.
+     - Rows at ss_hot and ff_cold with 20 fixed-seed samples each.
+     - Rows dac_temperature_ratio_ss_hot and dac_temperature_ratio_ff_cold of the DAC's configuration.
+   * - H9
+     - medium
+     - The replica fault reran the top-level calibration at four corners, 505 s of a CI run of 25.6 minutes.
+     - The replica fault is aimed at mc_margin in the core's configuration, where a wrong swing reference moves the mc input's margin.
+     - The fault entry of signoff/core.toml, and the CI time in the README.
+   * - J5
+     - medium
+     - For a calibrated code of 12 or 13 the fit takes code 15, so an agreement row at code 15 would read 0 % by construction.
+     - The agreement set is the complement of the fit set, so 14 stands in where 15 is fitted.
+     - Known-answer test of the agreement set at calibrated code 13 (codes 12, 13 and 14), and row model_agreement_codes.

@@ -84,6 +84,14 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **DAC fault not counted at ff_cold.** With the DAC drawn, the fault that swaps the weights of bits 2 and 3 patches its drawing as well as its schematic, and the divider then runs the patched extraction. model_agreement moved to 15.5, 14.4 and 17.0 % at tt, ss_hot and ss_cold, but at ff_cold the calibrated code under the fault was 5, the fit wanted codes 0, 3 and 8, and no code from 0 to 2 divided 1.5 GHz, so the bench fitted no model and signoff counted the row as an error rather than a catch. The same holds without the fault: at ff_cold codes 0 to 2 divide no 1.5 GHz, and code 4 held and derated (13.3 units) divides 2.37 GHz but not 2.44 to 2.69 GHz, so any run whose calibrated code fell to 5 there would have stopped alike. Where no code below the middle fit code divides 1.5 GHz, the fit now tries the codes above the high one; under the fault at ff_cold it fitted at code 9, and model_agreement came to 30.4 % in a single-corner run and 30.41 % in the clean-clone run of commit ceb7e81, where signoff counted the fault as caught.
 
+**The first knee fit diverged.** The knee's floor was first found by iterating the floor and the smooth law in turn. Where the low fit code released lies below the knee code held and derated in units (13 against 13.3 at tt), the floor grew without bound. The floor is now found by a search for a change of sign on a grid and a bisection, and where no floor gives the knee point, from the knee point alone on the smooth law.
+
+**Low-edge searches ran out of runs.** At ss_hot code 9 released divides down to 0.27 GHz, and a low-edge search whose failing end started at a fifth of the highest frequency (0.63 GHz) used all 20 of its runs. The failing ends now start at 0.05 of the highest frequency at the middle fit code and at the calibrated code, and at 0.2 at the knee code.
+
+**Logic bench could not start with a stopped prescaler.** The logic bench held rst_n low from time zero, which gives no falling edge, and with the model standing still at codes 0 to 2 div32 never clocked, so the div32 side stayed unknown and the search ended failed at code 15 after 564 cycles, against code 7 after 281. rst_n now falls from unknown at 1 ns, as in the calibration harness.
+
+**DAC fault with no model at ff_cold, again.** With the knee and the fitted derate, the DAC fault at ff_cold left code 8, the high fit code, with fewer units than code 7, so the fitted curve never reached its held, derated frequency and the model_fmax bench stopped without a figure, which signoff does not count as a catch. model_fmax now keeps the released law alone where the held part of the fit cannot be solved, compares the released highest frequency as before (30.41 % under the fault at ff_cold in a single-corner run) and leaves the agreement codes without a figure, with the reason printed.
+
 ## Benches
 
 **ngspice control-language redirection.** `<` and `>` inside `let` and `if` redirect output to files, so a comparison wrote a file and returned garbage. The control fragments use lt, gt, le and ge.
@@ -119,6 +127,14 @@ Each entry is a failure met while building the divider, with its cause and fix.
 **Converter duty cycle near its limit at ss_cold.** The comparator output spans about 0.1 to 1.5 V at ss_cold, and the first clock inverter (2:1) tripped near 0.4 V, so the slow falling edge stretched pclk high to 59.8 % at 675 MHz at the least held swing. The first inverter is now 4:1, which moves the trip point up. With the converter at half its standing current (0.44 mA at tt against 0.82 mA), the duty cycle is 54.0 % on the schematic and 56.7 % on the extraction at ss_cold.
 
 **Converter delay on the extraction.** After the cut the converter took 292 to 347 ps from q_p falling to pclk rising on the schematic, and 373 to 502 ps on its extraction (ss_hot the slowest), against 212 to 299 ps before the cut. Its wiring carries 117 fF in a 963 um2 cell. The extracted figure still fits the 520 ps left of the MC loop at 2.7 GHz, so the delay is printed and held by its own row.
+
+**Converter duty outside its row with the drawn core's drive.** Driven by the drawn core, held and derated at its lowest passing code, the converter's pclk had a duty cycle of 66.7 % at ss_cold and 62.2 % at ff, 125 C and 1.62 V, while its own bench, driven by a pulse at a swing copied from a table, claimed 56.7 %. cmp's falling edge passes one mirror more than its rising edge and lagged at the least held swing, 63 ps at cmp on the schematic with regular devices and 36 ps with an lvt nmos mirror, and the regular 4:1 first inverter tripped at 0.75 V at ss_cold, below the middle of cmp's 0.1 to 1.5 V swing. The output mirrors are now 1:2 with an lvt nmos mirror, and the first inverter has a 2 um nmos and an lvt pfet of 3.2/0.35 (trip point 0.84 V at ss_cold, 0.96 V at ff_cold). On the schematic the lvt first inverter alone gave 57.5 %, a 2:1 sink left cmp's high level at 1.09 V with no pclk edges, a 1.15:1 sink gave 27 % at ff_cold, and a 6:1 regular first inverter spanned 44.0 to 55.3 % with 510 ps at ss_hot. The converter now draws 1.2 mW at tt, 0.4 mW more than before.
+
+**Decrement too slow with the counter's drawn wire.** The first drawn counter counted 15, 14, 15 at ss_cold and ss_hot and held mc high. count0 fell 540 ps after countb0, a unit inverter driving 15 fF of wire and the decode's gates, and decb2 then rose 430 to 520 ps after count0 through three pfets in series. The count inverters are now twice the unit, the flip-flop's output stage wider, the decrement's pfets and the next-state gates' nfets wider, the next-state gates placed beside the decode and the tracks of these nets spread.
+
+**MC loop two swallows short at ss_cold on the drawn counter.** The divider gave 269 at select 15, with 505 ps from pclk to mc rising and 740 ps falling, because about 34 fF of wire sits on each countb line. A wider flip-flop output, nonzero's nfets and mcb's pfets brought it to 271.
+
+**No swallow at ss_hot on the drawn counter.** The divider gave 256 at select 15 because mc never rose: load through loadb to the next-state gates took 1.6 ns, longer than one 1.48 ns pclk period at 2.7 GHz. The counter's own row at 800 MHz still passed, because the load landed one edge late and the count then came out right, while the same bench at 675 MHz gave 0. load and loadb are now twice the unit and sit beside the next-state gates, and the counter's row runs at 675 MHz as well as 800 MHz.
 
 ## Layout
 
