@@ -155,6 +155,55 @@ array set flats {
   }
 }
 
+# metal2 tracks by band
+array set tracks {
+  terdiv_inv,L           {y 0}
+  terdiv_inv,M           {a 0}
+  terdiv_inv,U           {y 0}
+  terdiv_inv_wide,L      {y 0}
+  terdiv_inv_wide,M      {a 0}
+  terdiv_inv_wide,U      {y 0}
+  terdiv_nand2_wide,L    {y 0 mid 1}
+  terdiv_nand2_wide,M    {a 0 b 0}
+  terdiv_nand2_wide,U    {y 0}
+  terdiv_nand2,L         {y 0 mid 1}
+  terdiv_nand2,M         {a 0 b 0}
+  terdiv_nand2,U         {y 0}
+  terdiv_nand3,L         {y 0 mid1 1 mid2 2}
+  terdiv_nand3,M         {a 0 b 0 c 0}
+  terdiv_nand3,U         {y 0}
+  terdiv_nand4,L         {y 0 mid1 1 mid2 2 mid3 1}
+  terdiv_nand4,M         {a 0 b 0 c 0 d 0}
+  terdiv_nand4,U         {y 0}
+  terdiv_nor2,L          {y 0}
+  terdiv_nor2,M          {a 0 b 0}
+  terdiv_nor2,U          {mid 0 y 1}
+  terdiv_nor2_wide,L     {y 0}
+  terdiv_nor2_wide,M     {a 0 b 0}
+  terdiv_nor2_wide,U     {mid 0 y 1}
+  terdiv_nor3,L          {y 0}
+  terdiv_nor3,M          {a 0 b 0 c 0}
+  terdiv_nor3,U          {mid1 0 mid2 1 y 0}
+  terdiv_aoi22,L         {y 0 mida 1 midb 1}
+  terdiv_aoi22,M         {a1 0 a2 0 b2 0 b1 0}
+  terdiv_aoi22,U         {top 0 y 1}
+  terdiv_tspc_dff,L      {x 0 foot 1 y 0 qb 1 tap 2}
+  terdiv_tspc_dff,M      {d 0 clk 0 x 1 y 0}
+  terdiv_tspc_dff,U      {hold 0 x 1 y 0 qb 1}
+  terdiv_tspc_toggle,L   {x 0 foot 1 y 0 q 1 tap 2 qb 0}
+  terdiv_tspc_toggle,M   {q 0 clk 1 x 2 y 1}
+  terdiv_tspc_toggle,U   {hold 0 x 1 y 0 q 1 qb 0}
+  terdiv_static_toggle,L {clkn 0 clkp 1 q 0 m 1 mf 2 mb 1 sf 1 qb 0}
+  terdiv_static_toggle,M {clk 0 clkn 0 clkp 1 m 2 mb 2 q 1 qb 0}
+  terdiv_static_toggle,U {clkn 0 clkp 1 mf 0 m 1 q 2 mb 1 sf 0 qb 1}
+  decode,L               {decb1 0 d1n1 1 d1n3 1 d1n4 2 decb2 1 d2n1 2 d2n4 0 d2n5 1 d2n6 0 decb3 0 d3n 1}
+  decode,M               {count1 0 count0 1 countb1 2 countb0 3 any23 4 count2 4 countb2 5 count3 2}
+  decode,U               {d1p 0 decb1 1 d2p 0 d2p3 1 decb2 2 decb3 0 d3p1 1 d3p2 2}
+  driver,L               {mc 0}
+  driver,M               {mcb 0}
+  driver,U               {mc 0}
+}
+
 # spacing of columns, feeds, tracks and port columns
 set device_pitch 1.0
 set feed_gap 0.65
@@ -166,7 +215,7 @@ set pin_pitch 0.9
 # Plan one cell: column and feed places, the bands of each net, port places and tracks.
 # Fills plan(NAME,...) and returns nothing.
 proc plan {name ports columns} {
-  global plan device_pitch feed_gap feed_pitch margin pin_pitch
+  global plan tracks device_pitch feed_gap feed_pitch margin pin_pitch
 
   # bands and columns of each net
   set nets {}
@@ -273,23 +322,19 @@ proc plan {name ports columns} {
     set where($port,$band) [lreplace $where($port,$band) end end [lindex $pin($port) 1]]
   }
 
-  # left-edge tracks in each band
+  # tracks from the table, each reaching from the first to the last place of its net
   foreach band {L M U} {
-    set spans {}
+    set table [expr {[info exists tracks($name,$band)] ? $tracks($name,$band) : {}}]
+    set count 0
     foreach key [array names where *,$band] {
       set net [lindex [split $key ,] 0]
+      if {![dict exists $table $net]} { error "$name: net $net has no track in band $band" }
+      set k [dict get $table $net]
       set sorted [lsort -real $where($key)]
-      lappend spans [list $net [expr {[lindex $sorted 0] - 0.19}] [expr {[lindex $sorted end] + 0.19}]]
+      set track($net,$band) [list $k [expr {[lindex $sorted 0] - 0.19}] [expr {[lindex $sorted end] + 0.19}]]
+      set count [expr {max($count, $k + 1)}]
     }
-    set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-      lassign $span net x1 x2
-      set k 0
-      while {$k < [llength $ends] && [lindex $ends $k] + 0.2 > $x1} { incr k }
-      if {$k == [llength $ends]} { lappend ends $x2 } else { lset ends $k $x2 }
-      set track($net,$band) [list $k $x1 $x2]
-    }
-    set plan($name,count,$band) [llength $ends]
+    set plan($name,count,$band) $count
   }
 
   set plan($name,columns) $columns
@@ -518,40 +563,47 @@ foreach net [array names edge] {
 }
 
 # metal4 tracks over the row, one per net, reached from each port place on metal3. The nets of
-# the decrement and mc paths come first, on a wider pitch next to the row, to keep their coupling low.
-set critical {pclk countb0 countb1 countb2 countb3 count0 count1 count2 count3 decb0 decb1 decb2 decb3
-  next0 next1 next2 next3 any23 any123 nonzero mcb mc load loadb qb1}
-set spans {}
-foreach net [array names points] {
-  if {[llength $points($net)] < 2} continue
-  set xs [lsort -real [lmap place $points($net) { lindex $place 0 }]]
-  set rank [expr {$net in $critical ? 0 : 1}]
-  lappend spans [list $net [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] $rank]
+# the decrement and mc paths take the lower tracks, on a wider pitch next to the row, to keep
+# their coupling low.
+
+# decrement and mc tracks
+set near_tracks {
+  qb1 0 countb0 1 count0 2 countb1 3 count1 4 countb2 5 count2 6 countb3 7 count3 8 any23 9
+  any123 10 decb0 11 decb1 2 decb2 4 decb3 6 load 8 loadb 9 next0 10 next1 2 next2 4 next3 6
+  pclk 8 nonzero 0 mcb 0 mc 0
 }
-set spans [lsort -real -index 1 $spans]
+
+# other metal4 tracks
+set far_tracks {
+  fout 0 sel0 1 sel1 2 sel2 3 sel3 4 div32 5 qb5 6 qb6 7 qb4 0 qb3 8 qb2 5 high234 0 high56 5
+  upperb 0 selb0 1 selb1 2 selb2 3 selb3 4 hold4 0 holdb 1
+}
+
 set ytop 1.0
-foreach rank {0 1} pitch {1.5 0.9} {
-  set ends {}
+foreach table [list $near_tracks $far_tracks] pitch {1.5 0.9} {
   set first $ytop
-  foreach span $spans {
-    lassign $span net x1 x2 r
-    if {$r != $rank} continue
-    set k 0
-    while {$k < [llength $ends] && [lindex $ends $k] + 0.4 > $x1} { incr k }
-    if {$k == [llength $ends]} { lappend ends $x2 } else { lset ends $k $x2 }
+  set count 0
+  foreach {net k} $table {
     set level($net) [expr {$first + $pitch * $k}]
-    set x1 [expr {max($x1, 0)}]
-    set x2 [expr {min($x2, $width)}]
-    rect metal4 $x1 [expr {$level($net) - 0.2}] $x2 [expr {$level($net) + 0.2}]
-    foreach place $points($net) {
-      lassign $place px py
-      if {$py eq "edge"} continue
-      # a short drop is drawn as wide as its landings, which leaves no notch between them
-      wire metal3 [expr {abs($py - $level($net)) < 0.85 ? 0.5 : 0.3}] $px $py $px $level($net)
-      via3 $px $level($net)
-    }
+    set count [expr {max($count, $k + 1)}]
   }
-  set ytop [expr {$first + $pitch * [llength $ends]}]
+  set ytop [expr {$first + $pitch * $count}]
+}
+
+foreach net [lsort [array names points]] {
+  if {[llength $points($net)] < 2} continue
+  if {![info exists level($net)]} { error "counter: net $net has no metal4 track" }
+  set xs [lsort -real [lmap place $points($net) { lindex $place 0 }]]
+  set x1 [expr {max([lindex $xs 0] - 0.25, 0)}]
+  set x2 [expr {min([lindex $xs end] + 0.25, $width)}]
+  rect metal4 $x1 [expr {$level($net) - 0.2}] $x2 [expr {$level($net) + 0.2}]
+  foreach place $points($net) {
+    lassign $place px py
+    if {$py eq "edge"} continue
+    # a short drop is drawn as wide as its landings, which leaves no notch between them
+    wire metal3 [expr {abs($py - $level($net)) < 0.85 ? 0.5 : 0.3}] $px $py $px $level($net)
+    via3 $px $level($net)
+  }
 }
 set top [expr {max($height + 0.15, $ytop)}]
 puts "counter: outline [format %.2f $width] x [format %.2f $top]"
