@@ -100,8 +100,8 @@ The project needs the `signoff` command, which judges every figure against the s
 
 | Command | What it does |
 |---|---|
-| `make layout` | runs the Magic scripts under layout/ and writes build/layout/terdiv_core.gds, terdiv_dac.gds and terdiv_cml2cmos.gds |
-| `make extract` | extracts the core and the DAC with `signoff extract` (layout/extract.toml) and merges the fingers of each parallel group into build/layout/terdiv_core_merged.spice and terdiv_dac_merged.spice, the netlists that the configurations simulate; signoff extracts the converter itself |
+| `make layout` | runs the Magic scripts under layout/ and writes build/layout/terdiv_core.gds, terdiv_dac.gds, terdiv_cml2cmos.gds and terdiv_counter.gds |
+| `make extract` | extracts the core and the DAC with `signoff extract` (layout/extract.toml) and merges the fingers of each parallel group into build/layout/terdiv_core_merged.spice and terdiv_dac_merged.spice, the netlists that the configurations simulate; signoff extracts the converter and the counter itself |
 | `make sim` | runs the whole divider at the typical corner and prints the input periods per output period, for select 0 and select 15 |
 | `make test` | the project's own tests: the calibration logic check in Icarus, the model's equations and parameter reader, the finger merge and the measurement code |
 | `make logic-flow` | the calibration logic through the stock OpenROAD flow on sky130_fd_sc_hd, in build/logic_flow |
@@ -110,10 +110,10 @@ The project needs the `signoff` command, which judges every figure against the s
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make window` | the least tail current at the four ends at tt, ss_hot and ff_cold, outside CI |
 | `make mismatch100` | 100 fixed-seed mismatch samples of the extracted core at ss_hot, outside CI |
-| `make layout-picture` | draws the three layout pictures in doc/ from the GDS files with KLayout |
+| `make layout-picture` | draws the four layout pictures in doc/ from the GDS files with KLayout |
 | `make plots` | the datasheet's curves (least amplitude against frequency, power against code, code against temperature), outside CI, with matplotlib from PyPI in build/venv |
 
-CI runs `.ci/run`, which calls `make test`, `make layout` and `make extract`, then `signoff run` on signoff/core.toml, signoff/dac.toml and signoff/cml2cmos.toml (each drawn cell alone: DRC, LVS, extraction and its own rows) and on signoff/terdiv.toml (every row of the whole divider on the three extractions), and prints signoff/pending. It fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN in any of the four.
+CI runs `.ci/run`, which calls `make test`, `make layout` and `make extract`, then `signoff run` on signoff/core.toml, signoff/dac.toml, signoff/cml2cmos.toml and signoff/counter.toml (each drawn cell alone: DRC, LVS, extraction and its own rows) and on signoff/terdiv.toml (every row of the whole divider on the four extractions), and prints signoff/pending. It fails on any verdict other than SIGNOFF PASS or SIGNOFF OPEN in any of the five.
 
 ## Blocks
 
@@ -121,7 +121,7 @@ CI runs `.ci/run`, which calls `make test`, `make layout` and `make extract`, th
 |---|---|---|
 | terdiv_core | spice/terdiv_core.spice, layout/terdiv_core.tcl | input stage (spice/terdiv_input.spice, layout/terdiv_input.tcl), prescaler (spice/terdiv_prescaler.spice, spice/terdiv_latch.spice, layout/terdiv_latch.tcl, layout/terdiv_latch_nor.tcl, layout/terdiv_latch_parts.tcl), mc level shifter (spice/terdiv_mc_shift.spice, layout/terdiv_mc_shift.tcl) |
 | terdiv_cml2cmos | spice/terdiv_cml2cmos.spice, layout/terdiv_cml2cmos.tcl | three-mirror comparator and two clock inverters |
-| terdiv_counter | spice/terdiv_counter.spice | ripple counter (spice/terdiv_tspc.spice, spice/terdiv_msff.spice), swallow counter and mc logic (spice/terdiv_gates.spice) |
+| terdiv_counter | spice/terdiv_counter.spice, layout/terdiv_counter.tcl | ripple counter (spice/terdiv_tspc.spice, spice/terdiv_msff.spice), swallow counter and mc logic (spice/terdiv_gates.spice) |
 | terdiv_dac | spice/terdiv_dac.spice, layout/terdiv_dac.tcl | temperature-rising unit current, binary-weighted current-steering DAC with the calibration derate, i_tail, i_fixed from a flat Widlar stage, and i_conv |
 | terdiv | spice/terdiv.spice | the four cells, included by the top-level benches |
 | calibration | rtl/calibration.sv | calibration state machine |
@@ -154,7 +154,13 @@ The DAC is 259.0 by 151.3 um. The sink units of the two nmos diodes (reference a
 
 ![terdiv_cml2cmos layout](doc/terdiv_cml2cmos_layout.png)
 
-The converter is 24.0 by 40.1 um, drawn with single-finger devices so that each group interleaves. From the bottom: the tail mirror (two bias units among the ten tail units, dummies at the ends), the input pair in ABBA with dummies, the four pmos mirror devices interleaved about the middle in one row, the nmos output mirror beside the inverters' nmos, and the inverters' pmos in a well of their own. The comparator node stays short because its capacitance sets most of the delay. q_p, q_n and i_conv enter on metal2 at the left edge, pclk leaves on metal2 at the right, and vdd and vss are metal1 rails at the top and bottom.
+The converter is 24.0 by 40.1 um, drawn with single-finger devices so that each group interleaves. From the bottom: the tail mirror (two bias units among the ten tail units, dummies at the ends), the input pair in ABBA with dummies, and one lvt pmos row with the two diode loads (two units each) and the 1:2 outputs to cmp and turn (four units each), interleaved about the middle with the cmp output at the centre. Above them stand the lvt nmos output mirror in ABBA between lvt dummies, beside the inverters' nmos, and the inverters' pmos in a well of their own, the first one lvt so that its trip point lies near the middle of cmp's swing. The comparator node stays short because its capacitance sets most of the delay. q_p, q_n and i_conv enter on metal2 at the left edge, pclk leaves on metal2 at the right, and vdd and vss are metal1 rails at the top and bottom.
+
+## Layout of the counter
+
+![terdiv_counter layout](doc/terdiv_counter_layout.png)
+
+The counter is 199.5 by 27.1 um, one row of gate cells of a common height with shared vdd and vss rails, substrate and well taps under the rails, and an n-well along the row. Each gate of spice/terdiv_gates.spice, the TSPC cells and the static toggle is drawn once as a cell and placed as instances, and the decrement gates and the mc driver are drawn flat in the top cell. Inside a cell the devices stand in columns, an nmos and a pmos on one gate, and their stripes reach metal2 tracks below, between and above them. Between the cells each net has its own metal4 track over the row, reached on metal3, and the tracks of the decrement, load and mc nets lie nearest the row on a wider pitch to keep their coupling low. Both track assignments are tables in the script. Stage 1 stands among the four swallow flip-flops, with the 63 decode, the load and next-state gates, nonzero and the mc driver beside them, and pclk enters at the top onto the middle of its spine to the five TSPC clock inputs. vdd and vss are on metal1 and pclk on metal3, and the other ports are metal4 tracks that end at the left edge (div32, fout, sel0 to sel3) or the right edge (mc, hold4).
 
 ## Ports
 
@@ -185,30 +191,36 @@ Every bench finds its own calibrated code first. With hold4 high (derated), 2.7 
 | input_load | same; Fourier of pin voltage and current (benches/scripts/input_load.tcl) | 4 corners | cin_ff, rin_ohm |
 | mismatch | same, 20 fixed seeds | 20 at ss_hot | by4, by5 |
 | fmax | same; frequency bisection at 200 mV | 1 at ss_hot | fmax_ghz |
-| calibration | model fitted from core runs, logic on the model in Icarus, core at the chosen code (benches/scripts/calibration.tcl) | 4 corners | divides, search_cycles, code, bisection_code, codes_agree |
-| model_fmax | model fitted from core runs, its highest divide frequency at the calibrated code against the core's (benches/scripts/model_fmax.tcl) | 4 corners | fmax_model_ghz, fmax_transistors_ghz, error_pct |
-| logic_bench | the calibration logic around the model in Icarus, 26 cases on parameter sets in tests/cases (benches/logic_bench.sv) | once, no corner | failures |
+| calibration | model fitted from core runs, logic on the model in Icarus, core at the chosen code (benches/scripts/calibration.tcl) | 4 corners | divides, search_cycles, code, bisection_code, codes_agree, failing_margin, the failing rate and count of every code below the lowest passing one, knee_floor_units, decision_units, model_margin_passing_pct, model_margin_below_pct |
+| model_fmax | model fitted from core runs, its highest divide frequency at the calibrated code against the core's, released, and held and derated at the agreement codes (benches/scripts/model_fmax.tcl) | 4 corners | fmax_model_ghz, fmax_transistors_ghz, error_pct, agreement_code_N_pct, agreement_worst_pct, window_model_low_ghz, window_model_high_ghz, window_transistors_low_ghz, window_transistors_high_ghz |
+| logic_bench | the calibration logic around the model in Icarus, 27 cases on parameter sets in tests/cases (benches/logic_bench.sv) | once, no corner | failures |
 | logic_reset | the calibration logic in Icarus, outputs during and after reset (benches/logic_reset.sv) | once, no corner | unknowns |
 | logic_flow | the stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners with a 5 % derate (flow/logic_flow.tcl) | once, no corner | setup_slack_ns, hold_slack_ns, violations |
 | drift | core calibrated at each of the four ends of the range, dividing by 4 and by 5 at the other three | tt, ss_hot, ff_cold | twelve drift figures, the code at each end |
+| conv_duty | drawn core, DAC and converter, pclk into the counters' five TSPC clock stages; held and derated at the lowest passing code of its own bisection, then released at the calibrated code, 2.7 GHz at 200 mV (benches/conv_duty.sp) | 4 corners, and ff_cold at 125 C and 1.62 V, ss_cold at 1.98 V | duty_held_pct, duty_released_pct, delay_held_ps, delay_released_ps |
 | bias | DAC into the core, operating points | not run by signoff run | ratio_hot_cold, step_pct, derate_pct |
 | core (signoff/core.toml) | drawn core with the DAC and converter schematics | 4 corners | core_divides, margin_high_mv, margin_low_mv, mc_margin_mv, shift_delay_ps |
 | dac (signoff/dac.toml) | drawn DAC into a diode like the core's pin diode, every code at both hold4 states, and a sequence of code and hold4 steps | 4 corners | monotonic, dnl_worst_lsb, settle_worst_ns |
-| dac_ratio (signoff/dac.toml) | same, i_tail at code 8 at -40 and 125 C (benches/dac_ratio.sp) | 20 samples at tt | ratio_hot_cold |
-| cml2cmos (signoff/cml2cmos.toml) | drawn converter driven through the latch loads at the least held swing, 675 MHz, into the counters' clock stages | 4 corners | conv_duty_pct, conv_delay_ps, conv_current_ua |
+| dac_ratio (signoff/dac.toml) | same, i_tail at code 8 at -40 and 125 C (benches/dac_ratio.sp) | 20 samples each at tt, ss_hot and ff_cold | ratio_hot_cold |
+| cml2cmos (signoff/cml2cmos.toml) | the conv_duty deck on the drawn converter, driven by the drawn core | 4 corners | conv_duty_pct (held), conv_duty_released_pct, conv_delay_ps (released) |
+| counter (signoff/counter.toml) | drawn counter at 675 and 800 MHz through a copy of the converter's output inverters from a source with 100 ps edges, mc into the core's shifter, 10 fF on fout and 5 fF on div32 (benches/counter.sp) | 4 corners at each frequency | counter_counts, counter_mc_rise_ps, counter_mc_fall_ps, counter_mc_delay_ps |
 | need (benches/crossings.toml) | core with a bench tail current | make window | need at the four ends |
 
-The sensitivity and fmax searches simulate both ends of their range, and where the failing end still divides they move it (halving the amplitude, or a quarter more frequency) until a failure is seen, so each figure is a measured least amplitude or highest frequency, printed with the failing point beside it. The mismatch deck reads the threshold shift of one converter device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die. The calibration and model_fmax benches fit the model at their corner from the same core runs (benches/scripts/model_fit.tcl): the bench rule's bisection gives the calibrated code c, and the highest divide frequency at 200 mV at three codes at least two away from c (five and two below, three above, so that the derated current at which the search decides lies inside the fit) gives the fit, with the least amplitude at 2.45 GHz. The frequency search needs the low fit code to divide 1.5 GHz; where it does not, the next codes up to the middle one are tried, then those above the high one, and a fit with none of them stops the bench. The failing state comes from the prescaler output's rate at the two codes below the lowest passing one, held and derated with 2.7 GHz at 200 mV applied, over the 200 ns in which the logic counts a window (benches/lib/failing_rate.ctl). A run with no edge gives no figure unless the output stands still over that span. The calibration bench also prints the window count of the highest failing code and its distance outside target plus or minus 1 (calibration_failing_margin). The calibration bench then runs the logic on the model at 2.7 GHz and 200 mV with target 135, checks the core by 4 and by 5 at the code that the logic chose, and prints whether that code equals the bisection's. A core that divides at no code the bisection tries gives divides = 0 and no model. model_fmax compares the model's highest divide frequency at c with the core's, found by the same search.
+The sensitivity and fmax searches simulate both ends of their range, and where the failing end still divides they move it (halving the amplitude, or a quarter more frequency) until a failure is seen, so each figure is a measured least amplitude or highest frequency, printed with the failing point beside it. The mismatch deck reads the threshold shift of one converter device in every transient and prints no figure if the draw moved, so that every transient of a sample simulates one die. The calibration and model_fmax benches fit the model at their corner from the same core runs (benches/scripts/model_fit.tcl). The bench rule's bisection gives the calibrated code c and the lowest passing code p = c - 1. The highest divide frequency at 200 mV at three codes at least two away from c (five and two below, three above) gives the smooth law, with the least amplitude at 2.45 GHz. The frequency search needs the low fit code to divide 1.5 GHz; where it does not, the next codes up to the middle one are tried, then those above the high one, and a fit with none of them stops the bench. Two held, derated searches bracket the decision: one at the high fit code to 0.3 %, which gives the derate, and one at the knee code p - 1, a scan down from 2.7 GHz in 4 % steps and a bisection to 0.3 %, which gives the knee's floor. Low-edge searches at the knee code (held, derated) and at the middle fit code (released) give the lowest divide frequency. The failing table is the prescaler output's rate at every code below p, held and derated with 2.7 GHz at 200 mV applied, each from one 250 ns transient over the 200 ns in which the logic counts a window (benches/lib/failing_rate.ctl); a run with no edge gives no figure unless the output stands still over that span. The calibration bench also prints the window count of the highest failing code and its distance outside target plus or minus 1 (calibration_failing_margin), and the model's held, derated margin to 2.7 GHz at p and at p - 1. It then runs the logic on the model at 2.7 GHz and 200 mV with target 135, checks the core by 4 and by 5 at the code that the logic chose, and prints whether that code equals the bisection's. A core that divides at no code the bisection tries gives divides = 0 and no model. model_fmax compares the model's highest divide frequency at c with the core's, released, found by the same search, and the model's held, derated highest frequency with the core's at the agreement codes: p, c and the highest code that is no fit code (14 where the fit takes 15), each searched to a 0.5 % bracket from ends at 0.97 and 1.02 of the model's figure, so that no start point is one of the fit's. It also prints the frequency window at 200 mV at c, released, from the model and from the core. Where the held part of the fit cannot be solved, model_fmax compares the released figure on the released law alone and leaves the agreement codes without a figure, with its reason.
 
 ## Model
 
 model/terdiv_model.sv is a real-number model of the core and its tail DAC. At each change of its inputs it evaluates
 
     units   = (12 + code) x (1 - hold4 x derate)
-    fmax    = fmax_fit x exp(alpha x + gamma x^2) x (amplitude / 0.2)^beta,  x = ln(units / (12 + code_fit))
+    fmax    = fmax_fit x exp(alpha x + gamma x^2) x (amplitude / 0.2)^beta x knee,  x = ln(units / (12 + code_fit))
+    knee    = 1 - (knee_floor / units)^20 above the floor, 0 at or below it
+    fmin    = fmin_fit x (fmin_units / units)^fmin_power
     divides = amplitude >= amp_floor and fmin <= frequency <= fmax
 
-derate is the share of the units that the held prescaler loses. The calibration bench fits it: one more frequency search at the high fit code, held and derated, to a bracket of 0.3 %, and derate is the share at which the fitted curve gives that frequency (`fit_derate` in benches/scripts/model_fit.tcl). Where it is not fitted, as in model_fmax, which runs the model released, it is 1/6, the one unit of six that the tail mirror steers away. While it divides, pclk runs at fin / 4, or fin / 5 where the swallow counter sets mc, and the ripple and swallow counters give div32 and fout. While it fails, pclk runs at the failing rate measured on the core with 2.7 GHz at 200 mV applied, held and derated: fail_low_hz at fail_code_low and every code below it, and fail_high_hz at fail_code_high, the two codes below the lowest passing one. A rate of 0 is a prescaler that stands still. The parameters are read from a file of `name = value` lines given by +model_params; benches/scripts/model_fit.tcl writes one for each corner, and tests/cases holds the sets of the logic bench and the tests. The model assumes a tail current that rises by one unit for each code, so the DAC fault tests/faults/dac_bits_swapped.patch, which swaps the weights of bits 2 and 3, moves model_agreement to 14.4 to 30.4 % at the four corners on a patched copy (see Results).
+The latch stops holding its state at low tail current, so the highest frequency falls off a knee near a floor of units, and at low current the core divides only in a band. The power 20 puts the whole fall within about a tenth of the floor's units, as the held, derated runs at ff_cold show (code 4 divides up to 2.389 GHz against 2.70 GHz from the smooth law, and code 5 up to 2.880 GHz). The fit divides its released points and its held, derated one by the knee at their units, so a low fit code near the floor is allowed for, and it stops where the floor would lie at or above the lowest released fit point, or where the units at which the model reaches 2.7 GHz held and derated lie below the lowest fit point. derate is the share of the units that the held prescaler loses, fitted from the held, derated search at the high fit code (`fit_at_floor` in benches/scripts/model_fit.tcl).
+
+While it divides, pclk runs at fin / 4, or fin / 5 where the swallow counter sets mc, and the ripple and swallow counters give div32 and fout. While it fails, pclk runs at the rate measured on the core with 2.7 GHz at 200 mV applied, held and derated: one `fail_hz_K` for every code K below `lowest_passing_code`, 0 where the output stands still. A failing code at or above the lowest passing one runs at the rate of the code below it. model_fmax measures no failing table and reads its file with +dividing_only. The parameters are read from a file of `name = value` lines given by +model_params, and a missing, unknown, repeated, garbled or out-of-range entry is refused; benches/scripts/model_fit.tcl writes one for each corner, and tests/cases holds the sets of the logic bench and the tests. The model assumes a tail current that rises by one unit for each code, so the DAC fault tests/faults/dac_bits_swapped.patch, which swaps the weights of bits 2 and 3, moves model_agreement far outside its limit at every corner on a patched copy (see Results).
 
 ## Open items
 
