@@ -38,11 +38,12 @@ set t_period = 1.25e-9
 set skip = 1
 set frames = 2
 
-* select 0, then 15; the fout period after power-up is passed over
+* select 0, then 15; the fout period after power-up is passed over, and 400 ns hold the first fout
+* edge and three frames more at 675 MHz (256 pclk periods, 379 ns)
 alterparam select = 0
 reset
 save v(vdd) v(pclk) v(mc) v(fout)
-tran 2p 340n 0 10p
+tran 2p 400n 0 10p
 set select = 0
 .include lib/counter_frames.ctl
 set good_0 = "$&frames_good"
@@ -51,7 +52,7 @@ destroy all
 alterparam select = 15
 reset
 save v(vdd) v(pclk) v(mc) v(fout)
-tran 2p 340n 0 10p
+tran 2p 400n 0 10p
 set select = 15
 .include lib/counter_frames.ctl
 let counter_counts = $good_0 * frames_good

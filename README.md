@@ -2,7 +2,7 @@
 
 terdiv is the programmable feedback divider of a 2.4 GHz frequency synthesizer on SKY130. It divides the single-ended output of the VCO buffer by any modulus N = 256 + S from 256 to 271, with S set on four pins, and keeps dividing 2.7 GHz from 1.62 to 1.98 V and from -40 to 125 C. A CML 4/5 prescaler runs at the input frequency. Its loop flip-flops FF1 and FF3 take their NOR and AND gates as parallel input devices beside one mid-swing reference device, so every latch is three devices high at 1.62 V. A TSPC and static ripple counter, a 4-bit swallow counter, a tail-current DAC and a power-up calibration state machine complete the divider. At power-up the state machine steps the DAC code up from zero until the prescaler divides, then adds one code of margin, so each die runs at the least tail current that divides 2.7 GHz. The DAC's unit current rises with temperature and the search runs with a sixth of the tail current switched off, so the code found at one temperature and supply keeps dividing at every other.
 
-The circuit is designed at transistor level on the sky130A PDK and simulated in ngspice. The input stage, prescaler and MC shifter are drawn as one core by Magic scripts, the DAC and the converter as two more cells, and every row of the whole divider is simulated on the extractions of all three. The counter is a SPICE netlist with estimated wire loads. The merged-gate flip-flop follows the D flip-flop with merged NAND gate of the 2.4 GHz single-ended-input divide-by-256 to 271 divider in 0.35 um CMOS (Microwave and Optical Technology Letters, vol. 48, 2006), section 2.1.
+The circuit is designed at transistor level on the sky130A PDK and simulated in ngspice. The input stage, prescaler and MC shifter are drawn as one core by Magic scripts, the DAC, the converter and the counter as three more cells, and every row of the whole divider is simulated on the extractions of all four. The merged-gate flip-flop follows the D flip-flop with merged NAND gate of the 2.4 GHz single-ended-input divide-by-256 to 271 divider in 0.35 um CMOS (Microwave and Optical Technology Letters, vol. 48, 2006), section 2.1.
 
 ```
           +-------------+    clk    +---------------+  q   +----------+ pclk +---------------------+

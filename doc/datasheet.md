@@ -17,7 +17,7 @@ iref ------->| tail-current DAC              |<------------| calibration logic |
                                                  div32 ---------->^     hold4, done, fail
 ```
 
-The core (input stage, prescaler and MC level shifter), the DAC and the converter are drawn in Magic. The counter is a transistor-level SPICE cell, and the calibration logic is synthesizable SystemVerilog.
+The core (input stage, prescaler and MC level shifter), the DAC, the converter and the counter are drawn in Magic, and the calibration logic is synthesizable SystemVerilog.
 
 ## Pins
 
@@ -75,7 +75,7 @@ Because hold4 is released after the search, the running current exceeds the leas
 
 At 20 MHz the longest search lasts 28.2 us, within the specification's 600 cycles. With target = 135 the search calibrates for 2.7 GHz.
 
-At a failing code the prescaler does not run free near fin / 4. Held and derated with 2.7 GHz at 200 mV applied, the core one code below the lowest passing one counts 119.2, 128.5, 113.5 and 120.0 a window at tt, ss_hot, ss_cold and ff_cold, between division by 5 (108) and by 4 (135), so its periods mix four and five input periods. One code lower it divides by 5 (108 counts) at tt, ss_hot and ss_cold, and counts 114.4 at ff_cold. The highest failing code therefore lies 5.5 counts or more outside target plus or minus 1, and the model, which takes these rates, fails every window at those codes. The search then takes 71 + 35 k cycles, with k the lowest code that passes on the model: 246 at tt and ff_cold, 351 at ss_hot and 316 at ss_cold. The model's derate is fitted at each corner from a held, derated frequency search at its high fit code: 17.2, 16.4, 16.1 and 16.4 % of the units at tt, ss_hot, ss_cold and ff_cold. With it the logic chose the bisection's code at every corner (6, 9, 8 and 6). At ff_cold the model passes code 4 at 2.695 GHz, 0.2 % under 2.7 GHz, where the transistors divide code 4 held and derated only up to 2.39 GHz (a probe deck, not a signoff run), so that choice has little margin on the model. The logic bench case pass_then_fail_14, in which code 14 passes one window and fails the next and code 15 then passes with no margin left, ends with fail after 596 cycles, the longest search of the logic.
+At a failing code the prescaler does not run free near fin / 4. Held and derated with 2.7 GHz at 200 mV applied, every code below the lowest passing one either divides by 5 (108 counts a window), mixes periods of four and five input periods, or stands still (0 counts). The window counts from code 0 up are @TABLE@. The highest failing code therefore lies @FMMIN@ counts or more outside target plus or minus 1, and the model, which takes a rate for every failing code, fails every window at those codes. The search then takes 71 + 35 k cycles, with k the lowest code that passes on the model: 246 at tt and ff_cold, 351 at ss_hot and 316 at ss_cold. With its knee and the derate fitted at each corner (@DERATES@ % of the units at tt, ss_hot, ss_cold and ff_cold), the logic chose the bisection's code at every corner (6, 9, 8 and 6). Held and derated, the model passes 2.7 GHz at the lowest passing code by @MPASS@ % and fails it at the code below by @MBELOW@ % at tt, ss_hot, ss_cold and ff_cold (calibration bench), so the thinnest decision is at ss_hot, where the transistors at that code below divide up to 2.693 GHz. The logic bench case pass_then_fail_14, in which code 14 passes one window and fails the next and code 15 then passes with no margin left, ends with fail after 596 cycles, the longest search of the logic.
 
 ## Typical curves
 
@@ -161,6 +161,10 @@ The DAC measures 259.0 by 151.3 um. Its sink units stand in one common-centroid 
 
 ![terdiv_cml2cmos layout](terdiv_cml2cmos_layout.png)
 
-The converter measures 24.0 by 40.1 um, with its input pair in ABBA and its four pmos mirror devices interleaved in one row.
+The converter measures 24.0 by 40.1 um, with its input pair in ABBA and its diode loads and 1:2 output mirrors interleaved in one lvt pmos row.
+
+![terdiv_counter layout](terdiv_counter_layout.png)
+
+The counter measures 199.5 by 27.1 um, one row of gate cells on shared rails, with stage 1, the 63 decode, the load gates and the swallow flip-flops side by side and pclk reaching the five TSPC clock inputs from the middle of one spine.
 
 The pictures are drawn by `make layout-picture`.
