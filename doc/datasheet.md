@@ -91,7 +91,9 @@ Each point is the least passing amplitude of a bisection between 300 mV and 10 m
 | ss_hot | 0.5 to 3.0 GHz | 3.25 and 3.5 GHz |
 | ff_cold | 1.0 to 3.5 GHz | 0.5 and 0.75 GHz |
 
-The window common to the three corners is 1.0 to 3.0 GHz. Below it the loop divides by 3 at tt, and at ff_cold the prescaler output stops toggling. Above it at ss_hot the loop divides by 5 with mc low. The dip near 3 GHz at tt is the prescaler's own free-running frequency, where a small input locks it.
+The window common to the three corners is 1.0 to 3.0 GHz.
+
+On the present design the model_fmax bench measures the window at 200 mV at the calibrated code, released, on the transistors and on the model fitted at that corner: 0.491 to 3.507 GHz against 0.612 to 3.544 GHz at tt, 0.274 to 3.175 against 0.242 to 3.190 GHz at ss_hot, 0.614 to 3.282 against 0.659 to 3.288 GHz at ss_cold, and 0.940 to 3.939 against 0.926 to 3.900 GHz at ff_cold (clean-clone run of commit @COMMIT@). The model's high edge lies within 1.1 % of the transistors', and its low edge, a power of the units through two low-edge searches, within 25 %. Below it the loop divides by 3 at tt, and at ff_cold the prescaler output stops toggling. Above it at ss_hot the loop divides by 5 with mc low. The dip near 3 GHz at tt is the prescaler's own free-running frequency, where a small input locks it.
 
 ![supply power against tail code](power_vs_code.png)
 
@@ -107,33 +109,40 @@ The code moves by at most one step from -40 to 125 C at each process (6 to 7 at 
 
 ## Electrical characteristics
 
-The figures are those of the clean-clone run of .ci/run on commit ceb7e81 on 2026-12-25, read from build/signoff/terdiv/spec/values.csv and the bench logs, each at the calibrated code of its corner. Source "extraction" means the Magic extractions of the core and the DAC (capacitance only, fingers of each parallel group merged, built by `make layout extract`) and signoff's extraction of the converter, with the counter as a SPICE netlist. signoff labels these rows "on the schematic" because the counter is a schematic. Source "model" means the real-number model fitted at that corner in the same run, and "logic" an event simulation or the stock flow. The run named is the bench of that configuration.
+The figures are those of the clean-clone run of .ci/run on commit @COMMIT@ on 2026-12-25, read from build/signoff/*/spec/values.csv and the bench logs, each at the calibrated code of its corner. Source "extraction" means the Magic extractions of the core and the DAC (capacitance only, fingers of each parallel group merged, built by `make layout extract`) and signoff's extractions of the converter and the counter. Source "model" means the real-number model fitted at that corner in the same run, and "logic" an event simulation or the stock flow. The run named is the bench of that configuration.
 
 | Parameter | Conditions | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Input periods per output period, S = 0 | 2.7 GHz, 200 mV | 256 (255.95 to 256.05) | 256.0002 | 256.0005 | 256.0002 | 255.99995 | extraction | divider |
-| Input periods per output period, S = 15 | 2.7 GHz, 200 mV | 271 (270.95 to 271.05) | 271.0004 | 271.0001 | 271.0004 | 271.0001 | extraction | divider |
-| Period error after a change from S = 0 to 1, 2, 4, 8 | 2.45 GHz, 200 mV | -0.05 to 0.05 | 0.00017 to 0.00036 | | | | extraction | channels |
+| Input periods per output period, S = 0 | 2.7 GHz, 200 mV | 256 (255.95 to 256.05) | 256.0005 | 256.0002 | 256.0002 | 256.0002 | extraction | divider |
+| Input periods per output period, S = 15 | 2.7 GHz, 200 mV | 271 (270.95 to 271.05) | 271.0004 | 271.0004 | 271.0004 | 271.0004 | extraction | divider |
+| Period error after a change from S = 0 to 1, 2, 4, 8 | 2.45 GHz, 200 mV | -0.05 to 0.05 | 0.00002 to 0.00017 | | | | extraction | channels |
 | Sensitivity, divide by 4 | 2.45 GHz, least peak amplitude behind 100 ohm | 110 mV max | 28.75 mV | 17.5 mV | 13.75 mV | 43.75 mV | extraction | sensitivity |
 | Sensitivity, divide by 5 | 2.45 GHz | 110 mV max | 36.25 mV | 21.25 mV | 17.5 mV | 43.75 mV | extraction | sensitivity |
 | Sensitivity at ff, 125 C, 1.62 V, low passives | 2.45 GHz, 20 fixed seeds, by 4 and by 5 | 110 mV max | | | | 70 to 92.5 mV, 77.5 to 100 mV | extraction | sensitivity |
 | Input capacitance, parallel | 2.45 GHz, 200 mV | 60 fF max | 54.47 fF | 54.15 fF | 55.07 fF | 54.53 fF | extraction | input_load |
 | Input resistance, parallel | 2.45 GHz, 200 mV | 2 kohm min | 9.09 kohm | 9.67 kohm | 8.62 kohm | 9.09 kohm | extraction | input_load |
-| Supply power | 1.8 V, 2.45 GHz, 200 mV, S = 0 | 16 mW max | 7.405 mW | | | | extraction | power |
+| Supply power | 1.8 V, 2.45 GHz, 200 mV, S = 0 | 16 mW max | 8.084 mW | | | | extraction | power |
 | Calibrated code divides by 4 and by 5 | 2.7 GHz, 200 mV, code chosen by the logic | 1 | 1 | 1 | 1 | 1 | extraction | calibration |
 | Calibrated code | logic on the model; bisection on the transistors | 13 max (budget) | 6; 6 | 9; 9 | 8; 8 | 6; 6 | model, extraction | calibration |
 | Logic code equals the bisection's | | 1 | 1 | 1 | 1 | 1 | model, extraction | calibration |
-| Window count of the highest failing code | held and derated, 2.7 GHz, 200 mV; distance outside 134 to 136 | 3 counts min | 119.2; 14.8 | 128.5; 5.5 | 113.5; 20.6 | 120.0; 14.0 | extraction | calibration |
+| Window count of the highest failing code | held and derated, 2.7 GHz, 200 mV; distance outside 134 to 136 | 3 counts min | 119.3; 14.8 | 129.0; 5.0 | 113.6; 20.4 | 120.0; 14.0 | extraction | calibration |
 | Calibration search | 20 MHz reference, target 135 | 600 cycles max | 246 | 351 | 316 | 246 | model | calibration |
 | Mismatch, divide by 4 and by 5 | 20 fixed seeds, 1.62 V, 125 C | 20 of 20 | | 20 of 20 | | | extraction | mismatch |
-| Highest divide frequency, model against transistors | 200 mV, calibrated code | 10 % max | 1.69 % | 1.06 % | 0.35 % | 0.07 % | model, extraction | model_fmax |
-| Highest divide frequency, transistors | 200 mV, calibrated code, 2.5 % search step | | 3.51 GHz | 3.18 GHz | 3.28 GHz | 3.94 GHz | extraction | model_fmax |
+| Highest divide frequency, model against transistors | 200 mV, calibrated code | 10 % max | 1.05 % | 0.47 % | 0.16 % | 0.97 % | model, extraction | model_fmax |
+| Held, derated highest divide frequency, model against transistors | 200 mV, lowest passing code, calibrated code and highest code off the fit, worst | 5 % max (project) | 1.03 % | 1.17 % | 0.10 % | 2.13 % | model, extraction | model_fmax |
+| Frequency window at 200 mV, transistors | calibrated code, released | | 0.491 to 3.507 GHz | 0.274 to 3.175 GHz | 0.614 to 3.282 GHz | 0.940 to 3.939 GHz | extraction | model_fmax |
+| Frequency window at 200 mV, model | calibrated code, released | | 0.612 to 3.544 GHz | 0.242 to 3.190 GHz | 0.659 to 3.288 GHz | 0.926 to 3.900 GHz | model | model_fmax |
+| Highest divide frequency, transistors | 200 mV, calibrated code, bracket of 1.5 % | | 3.51 GHz | 3.17 GHz | 3.28 GHz | 3.94 GHz | extraction | model_fmax |
 | Calibrated at one end of -40 to 125 C and 1.62 to 1.98 V, divides by 4 and by 5 at each other end | 2.7 GHz, 200 mV, 12 cases | 1 each | all 12 | all 12 | | all 12 | extraction | drift |
 | MC input margin of FF3 against vref | 2.7 GHz, by 5 released and by 4 held | 60 mV min | 91.1 mV | 134.1 mV | 80.2 mV | 71.1 mV | extraction | core (signoff/core.toml) |
-| MC loop, pclk edge to mc_n settled | 2.7 GHz, S = 15 | | 650 ps | 751 ps | 752 ps | 499 ps | extraction | divider |
-| Converter delay, q_p falling to pclk rising | 675 MHz, least held swing | 520 ps max | 431 ps | 502 ps | 455 ps | 373 ps | extraction | cml2cmos (signoff/cml2cmos.toml) |
-| pclk duty cycle | 675 MHz, least held swing | 40 to 60 % | 51.9 % | 53.5 % | 56.7 % | 49.9 % | extraction | cml2cmos |
-| Logic bench failures | 26 cases on the model | 0 | 0 | | | | logic | logic_bench |
+| MC loop, pclk edge to mc_n settled within a tenth of its step | 2.7 GHz, S = 15 | | 744 ps | 989 ps | 1041 ps | 510 ps | extraction | divider |
+| Converter delay, q_p falling to pclk rising | 2.7 GHz, 200 mV, drawn core released at the calibrated code | 520 ps max (project) | 450 ps | 503 ps | 483 ps | 408 ps | extraction | conv_duty, cml2cmos (signoff/cml2cmos.toml) |
+| pclk duty cycle, held | 2.7 GHz, 200 mV, drawn core held and derated at the lowest passing code, into the counters' clock stages | 40 to 60 % (project) | 50.8 % | 55.0 % | 56.5 % | 44.2 % | extraction | conv_duty |
+| pclk duty cycle, released | 2.7 GHz, 200 mV, drawn core released at the calibrated code | 40 to 60 % (project) | 48.8 % | 53.4 % | 51.8 % | 43.2 % | extraction | conv_duty |
+| pclk duty cycle at the crossings, held and released | ss, -40 C, 1.98 V, high passives; ff, 125 C, 1.62 V, low passives | 40 to 60 % (project) | | | 49.6 %, 49.1 % | 55.0 %, 48.1 % | extraction | conv_duty |
+| Counter, 64 pclk periods a frame with mc high for exactly S of them | 675 and 800 MHz through the converter's output inverters, S = 0 and 15 | 1 (project) | @C1@ | @C2@ | @C3@ | @C4@ | extraction | counter (signoff/counter.toml) |
+| Counter, pclk to mc rising and falling | 675 MHz | | @D1@ | @D2@ | @D3@ | @D4@ | extraction | counter |
+| Logic bench failures | 27 cases on the model | 0 | 0 | | | | logic | logic_bench |
 | Unknown outputs after reset | Icarus | 0 | 0 | | | | logic | logic_reset |
 | Setup slack, routed logic | ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns min | 0.996 ns | | | | logic | logic_flow |
 | Hold slack, routed logic | same | 0 ns min | 0.105 ns | | | | logic | logic_flow |
@@ -141,9 +150,9 @@ The figures are those of the clean-clone run of .ci/run on commit ceb7e81 on 202
 | Stretch: sensitivity | 2.45 GHz, worse of by 4 and by 5 | 60 mV max | 36.25 mV | | | | extraction | sensitivity |
 | Stretch: highest divide frequency | 200 mV, by 4 and by 5, 6-step search | 3.2 GHz min | | 3.2 GHz | | | extraction | fmax |
 
-The ss_cold column of the drift rows is empty because each drift deck sets its own temperature and supply at both ends of the range, so ss_cold would repeat ss_hot. The two highest divide frequencies at ss_hot differ by their searches: the fmax bench steps 6 times between 2.4 and 5.6 GHz, and model_fmax closes to 2.5 % from the fit codes' figures.
+The ss_cold column of the drift rows is empty because each drift deck sets its own temperature and supply at both ends of the range, so ss_cold would repeat ss_hot. The two highest divide frequencies at ss_hot differ by their searches: the fmax bench steps 6 times between 2.4 and 5.6 GHz, and model_fmax closes to a bracket of 1.5 % between the fit codes' figures.
 
-The supply power splits into the core (5.504 mW), the MC shifter (0.270 mW), the converter (0.808 mW), the DAC (0.654 mW) and the counter (0.151 mW). The loaded input stage gain at 2.45 GHz is 2.60, 2.24, 2.82 and 2.74 at tt, ss_hot, ss_cold and ff_cold, and the coupling 0.92 to 0.93 (sensitivity). On the DAC's extraction (signoff/dac.toml) i_tail rises at every code step with a largest step error of 0.008 steps, settles within 1 % in 16.0 ns or less after each code step and after hold4 falls, and its ratio from -40 to 125 C at code 8 is 1.550 to 1.650 over 20 fixed-seed samples at tt. The derate is 16.6 % of the released tail current and the code step at the highest selectable code 3.9 to 4.1 % (bias deck, `make bench BENCH=bias`, on the design of commit 3657180, not run again since).
+The supply power splits into the core (5.504 mW), the MC shifter (0.270 mW), the converter (1.237 mW), the DAC (0.654 mW) and the counter (0.402 mW). The loaded input stage gain at 2.45 GHz is 2.60, 2.24, 2.82 and 2.74 at tt, ss_hot, ss_cold and ff_cold, and the coupling 0.92 to 0.93 (sensitivity). On the DAC's extraction (signoff/dac.toml) i_tail rises at every code step with a largest step error of 0.008 steps, settles within 1 % in 16.0 ns or less after each code step and after hold4 falls, and its ratio from -40 to 125 C at code 8 is 1.550 to 1.650 over 20 fixed-seed samples at tt, 1.537 to 1.648 at ss_hot and 1.566 to 1.656 at ff_cold. The derate is 16.6 % of the released tail current and the code step at the highest selectable code 3.9 to 4.1 % (bias deck, `make bench BENCH=bias`, on the design of commit 3657180, not run again since).
 
 ### Mismatch, 100 samples
 

@@ -136,6 +136,10 @@ Each entry is a failure met while building the divider, with its cause and fix.
 
 **No swallow at ss_hot on the drawn counter.** The divider gave 256 at select 15 because mc never rose: load through loadb to the next-state gates took 1.6 ns, longer than one 1.48 ns pclk period at 2.7 GHz. The counter's own row at 800 MHz still passed, because the load landed one edge late and the count then came out right, while the same bench at 675 MHz gave 0. load and loadb are now twice the unit and sit beside the next-state gates, and the counter's row runs at 675 MHz as well as 800 MHz.
 
+**Divider decks at ff_cold past their time-out.** With the converter rebalanced and the counter drawn, the whole divider at ff_cold found no operating point at code 3, held and derated: Newton, gmin stepping and source stepping each failed, as they did with the counter's schematic but not with the converter before the change, and each single revert of the converter's mirror ratio, nmos mirror or first-inverter pfet let source stepping finish again. ngspice then ran its transient operating point, whose default runs 10 us of circuit time in 100 ns steps, and neither deck at ff_cold ended within its 30-minute time-out, so divide_256 and divide_271 had no figure there. More gmin or source steps, more iterations and KLU did not help. The top-level decks now bound the transient operating point to 2 ns in 10 ps steps (`optran` in benches/lib/top_control.ctl), and both decks at ff_cold then gave 256.0002 and 271.0004 in about 5 minutes each, one run alone.
+
+**Counter row empty at 675 MHz.** The counter's deck ran 340 ns, enough for the first fout edge and three frames at 800 MHz, but at 675 MHz three frames take 284 ns, and at tt and ss_cold the fourth fout edge fell after the end, so the row read 0 there. The deck now runs 400 ns.
+
 ## Layout
 
 **Stale cell reused, LVS short.** A second run of a layout script loaded the previous run's .mag and drew the new layout on top of it. In a latch this shorted q_p, q_n, sd, sh and tail, and in the input stage an old wire shorted gin and gref to vss. Each script now deletes its cell's .mag before loading it.
