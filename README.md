@@ -19,24 +19,24 @@ iref ---->| tail-current DAC              |<-------------------| calibration log
 
 ## Results
 
-Every figure below is from the clean-clone run of .ci/run on commit ceb7e81 on 2026-12-25, read from build/signoff/*/spec/values.csv and the bench logs. In every transistor row of the divider the core (input stage, prescaler, MC shifter) and the DAC are their Magic extractions with capacitance and with the fingers of each parallel group merged (`make extract`), the converter is signoff's own extraction, and the counter is its SPICE netlist with estimated wire loads. signoff still prints the rows as met on the schematic because the counter is a schematic. Rows are the specification's, with the calibrated code of each corner, and doc/datasheet.md gives every row with its conditions and bench.
+Every figure below is from the clean-clone run of .ci/run on commit 2f7d809 on 2026-12-25, read from build/signoff/*/spec/values.csv and the bench logs. In every transistor row of the divider all four analog blocks are extractions: the core (input stage, prescaler, MC shifter) and the DAC are their Magic extractions with capacitance and with the fingers of each parallel group merged (`make extract`), and the converter and the counter are signoff's own extractions. Rows are the specification's, with the calibrated code of each corner, and doc/datasheet.md gives every row with its conditions and bench.
 
-signoff/core.toml, signoff/dac.toml, signoff/cml2cmos.toml and signoff/terdiv.toml all ended SIGNOFF PASS, with signoff/pending empty.
+signoff/core.toml, signoff/dac.toml, signoff/cml2cmos.toml, signoff/counter.toml and signoff/terdiv.toml all ended @VERDICT@, and signoff/pending lists two open items of the project's own and no row of the specification (see Open items).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| divide_256 | 255.95 to 256.05 | 256.0002 | 256.0005 | 256.0002 | 255.99995 | extraction |
-| divide_271 | 270.95 to 271.05 | 271.0004 | 271.0001 | 271.0004 | 271.0001 | extraction |
-| channels_typical | -0.05 to 0.05 | 0.00036 at most | | | | extraction |
+| divide_256 | 255.95 to 256.05 | 256.0005 | 256.0002 | 256.0002 | 256.0002 | extraction |
+| divide_271 | 270.95 to 271.05 | 271.0004 | 271.0004 | 271.0004 | 271.0004 | extraction |
+| channels_typical | -0.05 to 0.05 | 0.00017 at most | | | | extraction |
 | sensitivity_by4 | 110 or less (mV) | 28.75 | 17.5 | 13.75 | 43.75 | extraction |
 | sensitivity_by5 | 110 or less (mV) | 36.25 | 21.25 | 17.5 | 43.75 | extraction |
 | input_capacitance | 60 or less (fF) | 54.47 | 54.15 | 55.07 | 54.53 | extraction |
 | input_resistance | 2000 or more (ohm) | 9092 | 9674 | 8625 | 9093 | extraction |
-| supply_power | 16 or less (mW) | 7.405 | | | | extraction |
+| supply_power | 16 or less (mW) | 8.084 | | | | extraction |
 | calibration_divides | 1 | 1 | 1 | 1 | 1 | extraction |
 | calibration_cycles | 600 or less | 246 | 351 | 316 | 246 | model |
 | mismatch_by4, mismatch_by5 | 1, 20 samples | | 20 of 20 | | | extraction |
-| model_agreement | 10 or less (%) | 1.69 | 1.06 | 0.35 | 0.07 | model and extraction |
+| model_agreement | 10 or less (%) | 1.05 | 0.47 | 0.16 | 0.97 | model and extraction |
 | logic_bench | 0 failures | 0 | | | | logic |
 | logic_reset | 0 unknowns | 0 | | | | logic |
 | logic_setup_slack | 0 or more (ns) | 0.996 | | | | logic flow |
@@ -45,34 +45,44 @@ signoff/core.toml, signoff/dac.toml, signoff/cml2cmos.toml and signoff/terdiv.to
 | stretch_sensitivity | 60 or less (mV), stretch | 36.25 | | | | extraction |
 | stretch_fmax | 3.2 or more (GHz), stretch | | 3.2 | | | extraction |
 | calibration_code_agrees (project) | 1 | 1 | 1 | 1 | 1 | model and extraction |
-| calibration_failing_margin (project) | 3 or more (counts) | 14.78 | 5.52 | 20.55 | 13.98 | extraction |
+| calibration_failing_margin (project) | 3 or more (counts) | 14.75 | 5.04 | 20.41 | 14.00 | extraction |
+| model_agreement_codes (project) | 5 or less (%) | 1.03 | 1.17 | 0.10 | 2.13 | model and extraction |
 | calibration_drift, 12 project rows | 1 | all 12 | all 12 | | all 12 | extraction |
 | sensitivity_hot_fast_by4, by5 (project) | 110 or less (mV), 20 samples | | | | 70 to 92.5, 77.5 to 100 | extraction |
+| conv_duty_held (project) | 40 to 60 (%) | 50.8 | 55.0 | 56.5 | 44.2 | extraction |
+| conv_duty_released (project) | 40 to 60 (%) | 48.8 | 53.4 | 51.8 | 43.2 | extraction |
+| conv_duty at the crossings (project) | 40 to 60 (%), held and released | | | 49.6, 49.1 | 55.0, 48.1 | extraction |
+
+The crossing rows run ss transistors with high passives at -40 C and 1.98 V (ss_cold column) and ff transistors with low passives at 125 C and 1.62 V (ff_cold column).
 
 | Row of a drawn cell (project) | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | core_divides (signoff/core.toml) | 1 | 1 | 1 | 1 | 1 | extraction |
-| mc_margin (signoff/core.toml) | 60 or more (mV) | 91.1 | 134.1 | 80.2 | 71.1 | extraction |
+| mc_margin (signoff/core.toml) | 60 or more (mV) | 91.1 | 134.1 | 80.2 | 71.2 | extraction |
 | dac_monotonic (signoff/dac.toml) | 1 | 1 | 1 | 1 | 1 | extraction |
 | dac_dnl (signoff/dac.toml) | 0.5 or less (steps) | 0.0032 | 0.0079 | 0.0040 | 0.0009 | extraction |
 | dac_settling (signoff/dac.toml) | 50 or less (ns) | 13.6 | 16.0 | 14.5 | 12.1 | extraction |
-| dac_temperature_ratio (signoff/dac.toml) | 1.40 to 1.73, 20 samples | 1.550 to 1.650 | | | | extraction |
-| conv_duty_pct (signoff/cml2cmos.toml) | 40 to 60 (%) | 51.9 | 53.5 | 56.7 | 49.9 | extraction |
-| conv_delay_ps (signoff/cml2cmos.toml) | 520 or less (ps) | 431 | 502 | 455 | 373 | extraction |
+| dac_temperature_ratio (signoff/dac.toml) | 1.40 to 1.73, 20 samples each | 1.550 to 1.650 | 1.537 to 1.648 | | 1.566 to 1.656 | extraction |
+| conv_duty_pct, held (signoff/cml2cmos.toml) | 40 to 60 (%) | 50.9 | 55.0 | 56.6 | 44.3 | extraction |
+| conv_duty_released_pct (signoff/cml2cmos.toml) | 40 to 60 (%) | 48.8 | 53.4 | 51.8 | 43.2 | extraction |
+| conv_delay_ps, released (signoff/cml2cmos.toml) | 520 or less (ps) | 450 | 503 | 484 | 408 | extraction |
+| counter_counts, 675 and 800 MHz (signoff/counter.toml) | 1 | 1 | 1 | 1 | 1 | extraction |
 
-The calibration logic, run on the model fitted at each corner, chose code 6 at tt and ff_cold, 9 at ss_hot and 8 at ss_cold, the codes that the bisection of the bench rule chose on the transistors. The derate fitted from the held, derated search at the high fit code is 0.1717, 0.1638, 0.1605 and 0.1636 of the units at tt, ss_hot, ss_cold and ff_cold (3.468, 3.140, 3.213 and 3.843 GHz at codes 9, 12, 11 and 9). At ff_cold the model fitted in that run puts code 4 held and derated at 2.695 GHz, 0.2 % under 2.7 GHz (at ss_cold code 7 at 2.719 GHz, 0.7 % over), while the transistors there divide code 4 only up to 2.39 GHz (probe decks on the extracted divider, not a signoff run): the model has no term for a latch that stops holding its state at a low tail current, so the logic's choice at ff_cold has little margin on the model. Held and derated with 2.7 GHz at 200 mV applied, the highest failing code counts 119.2, 128.5, 113.5 and 120.0 a window at the four corners, so no failing code passes a window.
+The calibration logic, run on the model fitted at each corner, chose code 6 at tt and ff_cold, 9 at ss_hot and 8 at ss_cold, the codes that the bisection of the bench rule chose on the transistors. The model's knee has its floor at 11.01, 13.52, 11.98 and 12.37 units and its derate is 0.1644, 0.1560, 0.1587 and 0.1565 of the units at tt, ss_hot, ss_cold and ff_cold. Held and derated, the model passes 2.7 GHz at the lowest passing code by 4.12, 4.97, 1.26 and 8.95 % and fails it at the code below by 4.55, 0.24, 4.55 and 11.54 %. At ff_cold the transistors held and derated divide code 4 from 1.857 to 2.389 GHz, and the model now fails it, where the model before the knee put it at 2.695 GHz. The agreement codes (held and derated, model against transistors) are 5, 6 and 15 at tt (0.10, 0.10 and 1.03 %), 8, 9 and 15 at ss_hot (1.17, 1.17 and 0.41 %), 7, 8 and 15 at ss_cold (0.10 % each) and 5, 6 and 15 at ff_cold (2.13, 1.81 and 0.85 %). Held and derated with 2.7 GHz at 200 mV applied, the codes below the lowest passing one count, from code 0 up, 0, 0, 108, 108 and 119.3 a window at tt, 0, 0, 98.9, 104.3, 108, 108, 108 and 129.0 at ss_hot, 0, 0, 99.9, 104.3, 108, 108 and 113.6 at ss_cold, and 0, 0, 0, 114.3 and 120.0 at ff_cold, so the highest failing code lies 5.0 counts or more outside target plus or minus 1.
 
-The core configuration judges the core with the DAC and converter schematics (calibrated codes 6, 8, 8 and 6). mc_margin is the smaller of two margins at 2.7 GHz and 200 mV: mc_n's low level under vref while mc is high, released and dividing by 5 (134.5, 213.8, 120.5 and 97.5 mV), and its high level over vref while mc is low, held and derated at the lowest passing code (91.1, 134.1, 80.2 and 71.1 mV). The shifter's mc_n settles within a tenth of its step 336 to 377 ps after an mc edge.
+At the calibrated code, released, the core divides at 200 mV from 0.491 to 3.507 GHz at tt, 0.274 to 3.175 GHz at ss_hot, 0.614 to 3.282 GHz at ss_cold and 0.940 to 3.939 GHz at ff_cold; the model gives 0.612 to 3.544, 0.242 to 3.190, 0.659 to 3.288 and 0.926 to 3.900 GHz (model_fmax bench). The model's low edge is a power of the units through two points, and at tt it reads 25 % high.
 
-Each sensitivity figure is a measured least amplitude with a failing amplitude one search step below it. The loaded input stage gain at 2.45 GHz is 2.60, 2.24, 2.82 and 2.74 at tt, ss_hot, ss_cold and ff_cold, with a coupling of 0.92 to 0.93 and the clock common mode 0.50 to 0.58 V below the supply. At ff, 125 C and 1.62 V with low passives, where the input stage had its least gain, i_fixed now follows the inverse of the load resistors, and all 20 samples divide at 100 mV or less.
+The core configuration judges the core with the DAC and converter schematics (calibrated codes 6, 8, 8 and 6). mc_margin is the smaller of two margins at 2.7 GHz and 200 mV: mc_n's low level under vref while mc is high, released and dividing by 5, and its high level over vref while mc is low, held and derated at the lowest passing code. The shifter's mc_n settles within a tenth of its step 336 to 377 ps after an mc edge.
 
-Supply power at tt is 7.405 mW: core 5.504, MC shifter 0.270, converter 0.808, DAC 0.654 and counter 0.151 mW, with 0.018 mW on the top level's pins (power bench, each block on its own supply pin). The shifter runs at a quarter of a latch tail with a pfet pull-up on mc_n, and the converter at 0.2 mA of tail current.
+Each sensitivity figure is a measured least amplitude with a failing amplitude one search step below it. The loaded input stage gain at 2.45 GHz is 2.60, 2.24, 2.82 and 2.74 at tt, ss_hot, ss_cold and ff_cold, with a coupling of 0.92 to 0.93 and the clock common mode 0.50 to 0.58 V below the supply.
 
-The MC loop at 2.7 GHz has four input periods, 1481 ps. At ss_cold the divider measures 752 ps from the pclk edge to mc_n settled at FF3, and the converter's own bench 455 ps from q_p falling to pclk rising, with 600 ps edges on its drive. That leaves 274 ps of the four periods for FF2's clock-to-output delay and FF3's setup, which no bench measures apart, and divide_271, which closes the loop at 2.7 GHz, is met at every corner.
+Supply power at tt is 8.084 mW: core 5.504, MC shifter 0.270, converter 1.237, DAC 0.654 and counter 0.402 mW, with 0.018 mW on the top level's pins (power bench, each block on its own supply pin). That is 0.68 mW over the last signed-off design and over the 7.5 mW budget of the plan, within the specification's 16 mW: the converter's 1:2 output mirrors and the counter's wider gates for its drawn wire cost it.
 
-All four planted faults are caught in the same runs: tests/faults/replica_full_tail.patch (calibration_divides at all four corners), tests/faults/window_low_bound.patch (logic_bench, 4 failures), tests/faults/latch_tail_via.patch (LVS of signoff/core.toml) and tests/faults/dac_bits_swapped.patch, which patches the DAC's drawing as well as its schematic (model_agreement 15.54, 14.37, 16.96 and 30.41 % at tt, ss_hot, ss_cold and ff_cold). At ff_cold under that fault the bisection chose code 5, none of codes 0 to 2 below the middle fit code 3 divided 1.5 GHz, and the fit took code 9, above the high fit code 8.
+Driven by the drawn core, the converter's delay from q falling to pclk rising is 450, 503, 483 and 408 ps released at the calibrated code (485, 529, 518 and 449 ps held and derated at the lowest passing code) at tt, ss_hot, ss_cold and ff_cold. Clocked at 675 MHz through a copy of the converter's output inverters, the drawn counter takes 330, 487, 485 and 236 ps from a pclk edge to mc rising and 439, 639, 657 and 311 ps to mc falling at tt, ss_hot, ss_cold and ff_cold (counter configuration). The MC loop at 2.7 GHz has four input periods, 1481 ps. At ss_cold the divider measures 1040.5 ps from the pclk edge to mc_n settled within a tenth of its step at FF3 (744 ps at tt, 989 ps at ss_hot, 510 ps at ff_cold), against 752 ps with the counter's schematic, and with the converter's 483 ps that is more than four periods. The loop still closes, since FF3 needs mc_n only across vref and not settled, and divide_271 is met at every corner, but the 150 ps of spare that the plan budgets is not shown by the printed delays. signoff/pending lists it.
 
-The whole .ci/run took 1770 s (29.5 minutes) on 8 cores here: make test, layout and extraction under a minute, then the divider's configuration, 1082 s for its benches and 641 s for its three faults, with the core's (56 s of benches, 21 s for its fault), the DAC's (80 s) and the converter's (19 s) configurations run one after another beside it. That is inside the 30 minutes planned for it by half a minute only; an earlier clean-clone run of commit f98e8cd, with the three cell configurations after the divider's, took 62 minutes, and eight decks at once take two to three times as long each as one alone on this machine.
+All four planted faults are caught: tests/faults/replica_full_tail.patch (mc_margin of signoff/core.toml, 53.5 mV at tt and 12.7 mV at ss_cold in single-corner runs), tests/faults/latch_tail_via.patch (LVS of signoff/core.toml), tests/faults/window_low_bound.patch (logic_bench) and tests/faults/dac_bits_swapped.patch, which patches the DAC's drawing as well as its schematic (model_agreement @DACFAULT@). Where the DAC fault leaves the held part of the fit unsolvable, as at ff_cold, model_fmax compares the released figure on the released law alone and prints the agreement codes without a figure.
+
+@CITIME@
 
 ## Temperature and supply after calibration
 
@@ -224,4 +234,4 @@ While it divides, pclk runs at fin / 4, or fin / 5 where the swallow counter set
 
 ## Open items
 
-signoff/pending lists nothing: every row of the specification and of the project's own is met and every part of it is built. The datasheet's three curves and `make mismatch100` were not run again on this design. Design notes are in doc/failures.md, the reviews of the plan, the first cut, the signed-off design and the plan for the drawn DAC and converter in doc/design_review.rst, the crossings in doc/crossings.md and the datasheet in doc/datasheet.md.
+signoff/pending lists no row of the specification. It lists two open items of the project's own: the CI time, @CIMIN@ minutes against the 25 minutes planned for it, and the MC loop's spare at ss_cold, which the printed delays no longer show since the counter was drawn. Supply power at tt (8.084 mW) is over the plan's 7.5 mW budget and within the specification's 16 mW. The datasheet's three curves, `make mismatch100`, `make crossings` and the bias deck were not run again on this design, and the documents say which design each of them was drawn on. Design notes are in doc/failures.md, the reviews of the plan, the first cut, the signed-off design, the plan for the drawn DAC and converter and the divider with three blocks drawn in doc/design_review.rst, the crossings in doc/crossings.md and the datasheet in doc/datasheet.md.

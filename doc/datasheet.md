@@ -75,7 +75,7 @@ Because hold4 is released after the search, the running current exceeds the leas
 
 At 20 MHz the longest search lasts 28.2 us, within the specification's 600 cycles. With target = 135 the search calibrates for 2.7 GHz.
 
-At a failing code the prescaler does not run free near fin / 4. Held and derated with 2.7 GHz at 200 mV applied, every code below the lowest passing one either divides by 5 (108 counts a window), mixes periods of four and five input periods, or stands still (0 counts). The window counts from code 0 up are @TABLE@. The highest failing code therefore lies @FMMIN@ counts or more outside target plus or minus 1, and the model, which takes a rate for every failing code, fails every window at those codes. The search then takes 71 + 35 k cycles, with k the lowest code that passes on the model: 246 at tt and ff_cold, 351 at ss_hot and 316 at ss_cold. With its knee and the derate fitted at each corner (@DERATES@ % of the units at tt, ss_hot, ss_cold and ff_cold), the logic chose the bisection's code at every corner (6, 9, 8 and 6). Held and derated, the model passes 2.7 GHz at the lowest passing code by @MPASS@ % and fails it at the code below by @MBELOW@ % at tt, ss_hot, ss_cold and ff_cold (calibration bench), so the thinnest decision is at ss_hot, where the transistors at that code below divide up to 2.693 GHz. The logic bench case pass_then_fail_14, in which code 14 passes one window and fails the next and code 15 then passes with no margin left, ends with fail after 596 cycles, the longest search of the logic.
+At a failing code the prescaler does not run free near fin / 4. Held and derated with 2.7 GHz at 200 mV applied, every code below the lowest passing one counts well outside target: it divides by 5 (108 counts a window), gives a mixed or slower output, or stands still (0 counts). The window counts from code 0 up are 0, 0, 108, 108 and 119.3 at tt, 0, 0, 98.9, 104.3, 108, 108, 108 and 129.0 at ss_hot, 0, 0, 99.9, 104.3, 108, 108 and 113.6 at ss_cold, and 0, 0, 0, 114.3 and 120.0 at ff_cold. The highest failing code therefore lies 5.0 counts or more outside target plus or minus 1, and the model, which takes a rate for every failing code, fails every window at those codes. The search then takes 71 + 35 k cycles, with k the lowest code that passes on the model: 246 at tt and ff_cold, 351 at ss_hot and 316 at ss_cold. With its knee and the derate fitted at each corner (16.4, 15.6, 15.9 and 15.6 % of the units at tt, ss_hot, ss_cold and ff_cold), the logic chose the bisection's code at every corner (6, 9, 8 and 6). Held and derated, the model passes 2.7 GHz at the lowest passing code by 4.12, 4.97, 1.26 and 8.95 % and fails it at the code below by 4.55, 0.24, 4.55 and 11.54 % at tt, ss_hot, ss_cold and ff_cold (calibration bench), so the thinnest decision is at ss_hot, where the transistors at that code below divide up to 2.693 GHz. The logic bench case pass_then_fail_14, in which code 14 passes one window and fails the next and code 15 then passes with no margin left, ends with fail after 596 cycles, the longest search of the logic.
 
 ## Typical curves
 
@@ -93,7 +93,7 @@ Each point is the least passing amplitude of a bisection between 300 mV and 10 m
 
 The window common to the three corners is 1.0 to 3.0 GHz.
 
-On the present design the model_fmax bench measures the window at 200 mV at the calibrated code, released, on the transistors and on the model fitted at that corner: 0.491 to 3.507 GHz against 0.612 to 3.544 GHz at tt, 0.274 to 3.175 against 0.242 to 3.190 GHz at ss_hot, 0.614 to 3.282 against 0.659 to 3.288 GHz at ss_cold, and 0.940 to 3.939 against 0.926 to 3.900 GHz at ff_cold (clean-clone run of commit @COMMIT@). The model's high edge lies within 1.1 % of the transistors', and its low edge, a power of the units through two low-edge searches, within 25 %. Below it the loop divides by 3 at tt, and at ff_cold the prescaler output stops toggling. Above it at ss_hot the loop divides by 5 with mc low. The dip near 3 GHz at tt is the prescaler's own free-running frequency, where a small input locks it.
+On the present design the model_fmax bench measures the window at 200 mV at the calibrated code, released, on the transistors and on the model fitted at that corner: 0.491 to 3.507 GHz against 0.612 to 3.544 GHz at tt, 0.274 to 3.175 against 0.242 to 3.190 GHz at ss_hot, 0.614 to 3.282 against 0.659 to 3.288 GHz at ss_cold, and 0.940 to 3.939 against 0.926 to 3.900 GHz at ff_cold (clean-clone run of commit 2f7d809). The model's high edge lies within 1.1 % of the transistors', and its low edge, a power of the units through two low-edge searches, within 25 %. Below it the loop divides by 3 at tt, and at ff_cold the prescaler output stops toggling. Above it at ss_hot the loop divides by 5 with mc low. The dip near 3 GHz at tt is the prescaler's own free-running frequency, where a small input locks it.
 
 ![supply power against tail code](power_vs_code.png)
 
@@ -109,7 +109,7 @@ The code moves by at most one step from -40 to 125 C at each process (6 to 7 at 
 
 ## Electrical characteristics
 
-The figures are those of the clean-clone run of .ci/run on commit @COMMIT@ on 2026-12-25, read from build/signoff/*/spec/values.csv and the bench logs, each at the calibrated code of its corner. Source "extraction" means the Magic extractions of the core and the DAC (capacitance only, fingers of each parallel group merged, built by `make layout extract`) and signoff's extractions of the converter and the counter. Source "model" means the real-number model fitted at that corner in the same run, and "logic" an event simulation or the stock flow. The run named is the bench of that configuration.
+The figures are those of the clean-clone run of .ci/run on commit 2f7d809 on 2026-12-25, read from build/signoff/*/spec/values.csv and the bench logs, each at the calibrated code of its corner. Source "extraction" means the Magic extractions of the core and the DAC (capacitance only, fingers of each parallel group merged, built by `make layout extract`) and signoff's extractions of the converter and the counter. Source "model" means the real-number model fitted at that corner in the same run, and "logic" an event simulation or the stock flow. The run named is the bench of that configuration.
 
 | Parameter | Conditions | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -140,8 +140,8 @@ The figures are those of the clean-clone run of .ci/run on commit @COMMIT@ on 20
 | pclk duty cycle, held | 2.7 GHz, 200 mV, drawn core held and derated at the lowest passing code, into the counters' clock stages | 40 to 60 % (project) | 50.8 % | 55.0 % | 56.5 % | 44.2 % | extraction | conv_duty |
 | pclk duty cycle, released | 2.7 GHz, 200 mV, drawn core released at the calibrated code | 40 to 60 % (project) | 48.8 % | 53.4 % | 51.8 % | 43.2 % | extraction | conv_duty |
 | pclk duty cycle at the crossings, held and released | ss, -40 C, 1.98 V, high passives; ff, 125 C, 1.62 V, low passives | 40 to 60 % (project) | | | 49.6 %, 49.1 % | 55.0 %, 48.1 % | extraction | conv_duty |
-| Counter, 64 pclk periods a frame with mc high for exactly S of them | 675 and 800 MHz through the converter's output inverters, S = 0 and 15 | 1 (project) | @C1@ | @C2@ | @C3@ | @C4@ | extraction | counter (signoff/counter.toml) |
-| Counter, pclk to mc rising and falling | 675 MHz | | @D1@ | @D2@ | @D3@ | @D4@ | extraction | counter |
+| Counter, 64 pclk periods a frame with mc high for exactly S of them | 675 and 800 MHz through the converter's output inverters, S = 0 and 15 | 1 (project) | 1 | 1 | 1 | 1 | extraction | counter (signoff/counter.toml) |
+| Counter, pclk to mc rising and falling | 675 MHz | | 330 ps, 439 ps | 487 ps, 639 ps | 485 ps, 657 ps | 236 ps, 311 ps | extraction | counter |
 | Logic bench failures | 27 cases on the model | 0 | 0 | | | | logic | logic_bench |
 | Unknown outputs after reset | Icarus | 0 | 0 | | | | logic | logic_reset |
 | Setup slack, routed logic | ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns min | 0.996 ns | | | | logic | logic_flow |
