@@ -302,6 +302,26 @@ Divider with three blocks drawn
      - The replica fault reran the top-level calibration at four corners, 505 s of a CI run of 25.6 minutes.
      - The replica fault is aimed at mc_margin in the core's configuration, where a wrong swing reference moves the mc input's margin.
      - The fault entry of signoff/core.toml, and the CI time in the README.
+   * - J1
+     - high
+     - In the SG13G2 port's 8/9 prescaler the swallow decision follows a pclk edge by six input periods, not eight, so an MC loop budgeted against eight periods would pass a loop that fails.
+     - The edge pairing is stated in the port's plan, and its MC loop is budgeted at six input periods less FF2, FF4, FF3's setup and 150 ps.
+     - None yet: the port is not built. Its divide_271 rows and printed loop delays will cover it.
+   * - J2
+     - high
+     - The model hard-codes the ratios 4 and 5, the 6-bit ripple counter and the output tap, and the calibration bench fixes target 135 at 2.7 GHz, so the port's parameters would give a failed search that a cycle-count row reads as met.
+     - The ratios, frame length, load count and window tap become required parameters of the model's file, and target and frequency come from each configuration.
+     - None yet: the model still takes the SKY130 divider's division. Known-answer tests on both kits' parameters will cover it.
+   * - J3
+     - high
+     - Three devices high at ss and -40 C on SG13G2 leave the latch tail about 0.05 V at a 0.4 V swing.
+     - The port's latch swing is held to 0.3 V or less at ss_cold at the highest code, or the clock pair lengthened, with tail VDS printed at ss_cold.
+     - None yet: the port is not built.
+   * - J4
+     - medium
+     - A macro judged on its flat extraction would list every finger apart and triple the run time, and LVS of the top cell would find no leaf subcircuits.
+     - The top configuration's schematic carries the leaf netlists, and its extracted key points to a finger-merged netlist of the macro's extraction.
+     - None yet: the macro is not drawn.
    * - J5
      - medium
      - For a calibrated code of 12 or 13 the fit takes code 15, so an agreement row at code 15 would read 0 % by construction.
