@@ -21,7 +21,7 @@ iref ---->| tail-current DAC              |<-------------------| calibration log
 
 Every figure below is from the clean-clone run of .ci/run on commit 2f7d809 on 2026-12-25, read from build/signoff/*/spec/values.csv and the bench logs. In every transistor row of the divider all four analog blocks are extractions: the core (input stage, prescaler, MC shifter) and the DAC are their Magic extractions with capacitance and with the fingers of each parallel group merged (`make extract`), and the converter and the counter are signoff's own extractions. Rows are the specification's, with the calibrated code of each corner, and doc/datasheet.md gives every row with its conditions and bench.
 
-signoff/core.toml, signoff/dac.toml, signoff/cml2cmos.toml, signoff/counter.toml and signoff/terdiv.toml all ended @VERDICT@, and signoff/pending lists two open items of the project's own and no row of the specification (see Open items).
+signoff/core.toml, signoff/dac.toml, signoff/cml2cmos.toml, signoff/counter.toml and signoff/terdiv.toml all ended SIGNOFF PASS, and signoff/pending lists two open items of the project's own and no row of the specification (see Open items).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -80,9 +80,9 @@ Supply power at tt is 8.084 mW: core 5.504, MC shifter 0.270, converter 1.237, D
 
 Driven by the drawn core, the converter's delay from q falling to pclk rising is 450, 503, 483 and 408 ps released at the calibrated code (485, 529, 518 and 449 ps held and derated at the lowest passing code) at tt, ss_hot, ss_cold and ff_cold. Clocked at 675 MHz through a copy of the converter's output inverters, the drawn counter takes 330, 487, 485 and 236 ps from a pclk edge to mc rising and 439, 639, 657 and 311 ps to mc falling at tt, ss_hot, ss_cold and ff_cold (counter configuration). The MC loop at 2.7 GHz has four input periods, 1481 ps. At ss_cold the divider measures 1040.5 ps from the pclk edge to mc_n settled within a tenth of its step at FF3 (744 ps at tt, 989 ps at ss_hot, 510 ps at ff_cold), against 752 ps with the counter's schematic, and with the converter's 483 ps that is more than four periods. The loop still closes, since FF3 needs mc_n only across vref and not settled, and divide_271 is met at every corner, but the 150 ps of spare that the plan budgets is not shown by the printed delays. signoff/pending lists it.
 
-All four planted faults are caught: tests/faults/replica_full_tail.patch (mc_margin of signoff/core.toml, 53.5 mV at tt and 12.7 mV at ss_cold in single-corner runs), tests/faults/latch_tail_via.patch (LVS of signoff/core.toml), tests/faults/window_low_bound.patch (logic_bench) and tests/faults/dac_bits_swapped.patch, which patches the DAC's drawing as well as its schematic (model_agreement @DACFAULT@). Where the DAC fault leaves the held part of the fit unsolvable, as at ff_cold, model_fmax compares the released figure on the released law alone and prints the agreement codes without a figure.
+All four planted faults are caught: tests/faults/replica_full_tail.patch (mc_margin of signoff/core.toml, 53.5 mV at tt and 12.7 mV at ss_cold in single-corner runs), tests/faults/latch_tail_via.patch (LVS of signoff/core.toml), tests/faults/window_low_bound.patch (logic_bench) and tests/faults/dac_bits_swapped.patch, which patches the DAC's drawing as well as its schematic (model_agreement 15.54, 14.37, 16.96 and 30.41 % at tt, ss_hot, ss_cold and ff_cold). Where the DAC fault leaves the held part of the fit unsolvable, as at ff_cold, model_fmax compares the released figure on the released law alone and prints the agreement codes without a figure.
 
-@CITIME@
+The whole .ci/run took 2867 s (47.8 minutes) on 8 cores here: make test, layout and extraction about a minute, then the divider's configuration, 2046 s for its benches and 755 s for its two faults, with the core's (66 s of benches, 103 s for its two faults), the DAC's (100 s), the converter's (84 s) and the counter's (743 s, eight runs beside the divider's) configurations run one after another beside it. That is well over the 25 minutes planned for it. Eight decks at once run two to three times as long each as one alone, the model is fitted in both the calibration and the model_fmax benches at four corners, and the DAC fault reruns model_fmax at four corners after every bench has ended. signoff/pending lists it.
 
 ## Temperature and supply after calibration
 
@@ -234,4 +234,4 @@ While it divides, pclk runs at fin / 4, or fin / 5 where the swallow counter set
 
 ## Open items
 
-signoff/pending lists no row of the specification. It lists two open items of the project's own: the CI time, @CIMIN@ minutes against the 25 minutes planned for it, and the MC loop's spare at ss_cold, which the printed delays no longer show since the counter was drawn. Supply power at tt (8.084 mW) is over the plan's 7.5 mW budget and within the specification's 16 mW. The datasheet's three curves, `make mismatch100`, `make crossings` and the bias deck were not run again on this design, and the documents say which design each of them was drawn on. Design notes are in doc/failures.md, the reviews of the plan, the first cut, the signed-off design, the plan for the drawn DAC and converter and the divider with three blocks drawn in doc/design_review.rst, the crossings in doc/crossings.md and the datasheet in doc/datasheet.md.
+signoff/pending lists no row of the specification. It lists two open items of the project's own: the CI time, 47.8 minutes against the 25 minutes planned for it, and the MC loop's spare at ss_cold, which the printed delays no longer show since the counter was drawn. Supply power at tt (8.084 mW) is over the plan's 7.5 mW budget and within the specification's 16 mW. The datasheet's three curves, `make mismatch100`, `make crossings` and the bias deck were not run again on this design, and the documents say which design each of them was drawn on. Design notes are in doc/failures.md, the reviews of the plan, the first cut, the signed-off design, the plan for the drawn DAC and converter and the divider with three blocks drawn in doc/design_review.rst, the crossings in doc/crossings.md and the datasheet in doc/datasheet.md.
