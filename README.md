@@ -177,7 +177,7 @@ The counter is 199.5 by 27.1 um, one row of gate cells of a common height with s
 | Port | Direction | Level | Use |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | single supply |
-| fin | in | sine, 60 to 300 mV peak | VCO buffer output, 100 ohm source, AC-coupled inside |
+| fin | in | sine, 110 to 300 mV peak | VCO buffer output, 100 ohm source, AC-coupled inside |
 | iref | in | 10 uA into the pin | reference current |
 | code[3:0] | in | CMOS | tail code, i_tail = unit x (12 + code), unit about 2.6, 3.3 and 4.1 uA at -40, 27 and 125 C; 1:5 to each latch tail |
 | sel[3:0] | in | CMOS | S, N = 256 + S |
