@@ -82,7 +82,7 @@ Driven by the drawn core, the converter's delay from q falling to pclk rising is
 
 All four planted faults are caught: tests/faults/replica_full_tail.patch (mc_margin of signoff/core.toml, 53.5 mV at tt and 12.7 mV at ss_cold in single-corner runs), tests/faults/latch_tail_via.patch (LVS of signoff/core.toml), tests/faults/window_low_bound.patch (logic_bench) and tests/faults/dac_bits_swapped.patch, which patches the DAC's drawing as well as its schematic (model_agreement 15.54, 14.37, 16.96 and 30.41 % at tt, ss_hot, ss_cold and ff_cold). Where the DAC fault leaves the held part of the fit unsolvable, as at ff_cold, model_fmax compares the released figure on the released law alone and prints the agreement codes without a figure.
 
-The whole .ci/run took 2867 s (47.8 minutes) on 8 cores here: make test, layout and extraction about a minute, then the divider's configuration, 2046 s for its benches and 755 s for its two faults, with the core's (66 s of benches, 103 s for its two faults), the DAC's (100 s), the converter's (84 s) and the counter's (743 s, eight runs beside the divider's) configurations run one after another beside it. That is well over the 25 minutes planned for it. Eight decks at once run two to three times as long each as one alone, the model is fitted in both the calibration and the model_fmax benches at four corners, and the DAC fault reruns model_fmax at four corners after every bench has ended. signoff/pending lists it.
+The whole .ci/run on a clean clone of b49a6ec took 2703 s (45.1 minutes) on 8 cores here: make test, layout and extraction about a minute, then the divider's configuration, 1954 s for its benches and 685 s for its two faults, with the core's (57 s of benches, 98 s for its two faults), the DAC's (94 s), the converter's (72 s) and the counter's (677 s, eight runs beside the divider's) configurations run one after another beside it. That is well over the 25 minutes planned for it. Eight decks at once run two to three times as long each as one alone, the model is fitted in both the calibration and the model_fmax benches at four corners, and the DAC fault reruns model_fmax at four corners after every bench has ended. signoff/pending lists it.
 
 ## Temperature and supply after calibration
 
@@ -234,4 +234,4 @@ While it divides, pclk runs at fin / 4, or fin / 5 where the swallow counter set
 
 ## Open items
 
-signoff/pending lists no row of the specification. It lists two open items of the project's own: the CI time, 47.8 minutes against the 25 minutes planned for it, and the MC loop's spare at ss_cold, which the printed delays no longer show since the counter was drawn. Supply power at tt (8.084 mW) is over the plan's 7.5 mW budget and within the specification's 16 mW. The datasheet's three curves, `make mismatch100`, `make crossings` and the bias deck were not run again on this design, and the documents say which design each of them was drawn on. Design notes are in doc/failures.md, the reviews of the plan, the first cut, the signed-off design, the plan for the drawn DAC and converter and the divider with three blocks drawn in doc/design_review.rst, the crossings in doc/crossings.md and the datasheet in doc/datasheet.md.
+signoff/pending lists no row of the specification. It lists two open items of the project's own: the CI time, 45.1 minutes against the 25 minutes planned for it, and the MC loop's spare at ss_cold, which the printed delays no longer show since the counter was drawn. Supply power at tt (8.084 mW) is over the plan's 7.5 mW budget and within the specification's 16 mW. The datasheet's three curves, `make mismatch100`, `make crossings` and the bias deck were not run again on this design, and the documents say which design each of them was drawn on. Design notes are in doc/failures.md, the reviews of the plan, the first cut, the signed-off design, the plan for the drawn DAC and converter and the divider with three blocks drawn in doc/design_review.rst, the crossings in doc/crossings.md and the datasheet in doc/datasheet.md.
